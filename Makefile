@@ -1,0 +1,32 @@
+# Ravix build, benches and tests
+CORNER ?= tt
+SIGNOFF ?= signoff
+CONFIG := signoff/ravix.toml
+BENCHES := switches ota1_ac ota2_ac int1_step bias_startup converter
+
+.PHONY: all build test converter signoff $(BENCHES) clean
+
+all: build
+
+include mk/cosim.mk
+
+build: cosim
+
+test: build
+	python3 -m pytest -q tests
+
+# One bench at one corner while designing, e.g. make ota1_ac CORNER=ss_1p08v_m40c
+$(BENCHES): build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+converter: build
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt --at vin_fs=0.5
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+cdac:
+	python3 scripts/make_cdac.py
+
+clean:
+	rm -rf build

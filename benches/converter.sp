@@ -1,0 +1,83 @@
+Ravix converter on transistors at one DC input
+.param vin_fs=0
+.param frames=14
+.include $ROOT/levels/ravix_modulator.spice
+.include $ROOT/levels/ravix_sar_logic.spice
+
+* SUPPLY
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+
+* CLOCK AND RESET
+* 20 MHz, rising at 25.5 ns and every 50 ns after. The clock starts high, so p2 is low and the SAR
+* comparator rests in reset at the operating point, where a strobed latch would not settle.
+* Reset is released between clock edges at 110 ns, so frame 1 starts at 225.5 ns, three rises later.
+vclk clk_source 0 pulse({vdd} 0 0.5n 0.5n 0.5n 24.5n 50n)
+rclk clk_source clk 100
+xbclk clk_logic clk vdd 0 sg13g2_buf_2
+vrst rst_source 0 pwl(0 0 110n 0 110.5n {vdd})
+rrst rst_source rst_in 100
+xbrst rst_n rst_in vdd 0 sg13g2_buf_2
+
+* REFERENCES
+* The decoupling is on chip, inside the modulator.
+vrefp refp_source 0 0.40
+rrefp refp_source refp 100
+vrefn refn_source 0 0.10
+rrefn refn_source refn 100
+vrefcm refcm_source 0 0.25
+rrefcm refcm_source refcm 100
+vvocm vocm_source 0 0.30
+rvocm vocm_source vocm 100
+
+* INPUT
+* vin_fs of full scale, so the differential input is vin_fs * VR
+vinp vinp_source 0 {0.25 + vin_fs*0.15}
+rvinp vinp_source vinp 100
+vinn vinn_source 0 {0.25 - vin_fs*0.15}
+rvinn vinn_source vinn 100
+
+* CONVERTER
+xmod vdd 0 vinp vinn refp refn refcm vocm clk en0 dac5 dac4 dac3 dac2 dac1 dac0 cmp v1 p1 p2 ravix_modulator
+xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
++ code5 code4 code3 code2 code1 code0 frame ravix_sar_logic
+
+* INITIAL STATE
+* Both comparator latches start from a known state, and x1 starts 4 mV off balance so that
+* no run begins on a tie.
+.ic v(v1)=0 v(xmod.v1b)={vdd} v(cmp)=0 v(xmod.cmpb)={vdd}
+.ic v(xmod.x1p)=0.302 v(xmod.x1n)=0.298
+
+* The step also sets the grid of the recorded waveform. 0.2 ns keeps a run near 10 minutes
+* and reads x2 within 0.01 LSB, because x2 is flat when p1 falls.
+.tran 0.2n {226n + frames*400n + 10n}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)
+save vdd_source refp_source refn_source refcm_source vocm_source
+save vsupply#branch vrefp#branch vrefn#branch vrefcm#branch vvocm#branch
+run
+
+* POWER
+* Averaged over frames 3 to 12, from the marker fall that starts frame 3 to the one that starts frame 13
+let half = v(vdd_source)[0]/2
+meas tran window_start when v(frame)=$&half fall=2 td=110n
+meas tran window_end when v(frame)=$&half fall=12 td=110n
+let supply = -v(vdd_source)*i(vsupply)
+let refp_draw = -v(refp_source)*i(vrefp)
+let refn_draw = -v(refn_source)*i(vrefn)
+let refcm_draw = -v(refcm_source)*i(vrefcm)
+let vocm_draw = -v(vocm_source)*i(vvocm)
+meas tran supply_w avg supply from=$&window_start to=$&window_end
+meas tran refp_w avg refp_draw from=$&window_start to=$&window_end
+meas tran refn_w avg refn_draw from=$&window_start to=$&window_end
+meas tran refcm_w avg refcm_draw from=$&window_start to=$&window_end
+meas tran vocm_w avg vocm_draw from=$&window_start to=$&window_end
+
+* WAVEFORM
+linearize clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)
+wrdata converter.txt clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)
+.endc
+.end

@@ -1,0 +1,169 @@
+OTA1 open-loop gain, integration-phase loop margin and CMFB margin
+.param vdd=1.2
+.param vt=0
+
+* SUPPLY, BIAS AND LEVELS
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp ravix_bias
+vrp refp_s 0 0.40
+vrn refn_s 0 0.10
+vic vicm_s 0 0.25
+voc vocm_s 0 0.30
+rrp refp_s refp 100
+rrn refn_s refn 100
+ric vicm_s vicm 100
+roc vocm_s vocm 100
+crp refp 0 50p
+crn refn 0 50p
+cic vicm 0 50p
+coc vocm 0 50p
+
+* STATIC INTEGRATION PHASE
+* p2 and p2d held high, v1 = 1, so the DAC switches to refp and refn are on.
+rp1 p1s p1 100
+rp2 p2s p2 100
+vp1 p1s 0 0
+vp1d p1d 0 0
+vp2 p2s 0 {vdd}
+vp2d p2d 0 {vdd}
+vv1 v1 0 {vdd}
+vv1b v1b 0 0
+vinp vinp 0 0.25
+vinn vinn 0 0.25
+
+* FIRST INTEGRATOR, LOOP BROKEN AT THE OTA INPUTS
+* Voltage injection at the gates, where the source side (summing node) is far below the gate impedance.
+xota vdd 0 ip in outp outn vocm vbn vbp p1 p2 ravix_ota1
+xsc vdd 0 vinp vinn refp refn vicm v1 v1b p1 p1d p2 p2d gp gn outp outn ravix_sc1
+xwgp gp 0 cparasitic c=30f
+xwgn gn 0 cparasitic c=30f
+xwop outp 0 cparasitic c=40f
+xwon outn 0 cparasitic c=40f
+vjp ip gp dc 0 ac 0.5
+vjn in gn dc 0 ac 0.5 180
+
+* NEXT STAGE: SECOND INTEGRATOR IN ITS OWN P2 STATE
+xsc2 vdd 0 outp outn refp refn vicm v1 v1b p1 p1d p2 p2d g2p g2n o2p o2n ravix_sc2
+vo2p o2p 0 0.3
+vo2n o2n 0 0.3
+ec2p g2pd 0 vol='0.25'
+lc2p g2pd g2p 1e12
+ec2n g2nd 0 vol='0.25'
+lc2n g2nd g2n 1e12
+
+* DC OPERATING POINT
+* Differential DC feedback through 1e12 H sets the summing nodes; it is open in the AC run.
+* vt offsets the outputs for the gain at the swing ends.
+efp fp 0 vol='0.25 + 0.5*({vt} - v(outp) + v(outn))'
+efn fn 0 vol='0.25 - 0.5*({vt} - v(outp) + v(outn))'
+lfp fp gp 1e12
+lfn fn gn 1e12
+* The switched-capacitor CMFB holds ctrl = vcmr + outcm - vocm on average. A clamped source gives the
+* same law at DC through 1e12 H, so the AC run sees only the static CMFB capacitors.
+ecm cmd 0 vol='max(0.1, min(0.45, v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm)))'
+lcm cmd xota.ctrl 1e12
+
+* CMFB LOOP PROBE
+* Blackman: T = Zopen/Zclosed - 1 at ctrl. cbrk ties the CMFB mirror node to AC ground in the open run.
+icm 0 xota.ctrl dc 0 ac 0
+cbrk xota.cmp 0 1e-18
+
+.control
+set noaskquit
+op
+let vmargin_m1 = abs(@n.xota.xm1.nsg13_lv_pmos[vds]) - @n.xota.xm1.nsg13_lv_pmos[vdss]
+let vmargin_m2 = abs(@n.xota.xm2.nsg13_lv_pmos[vds]) - @n.xota.xm2.nsg13_lv_pmos[vdss]
+let vmargin_m3 = abs(@n.xota.xm3.nsg13_lv_nmos[vds]) - @n.xota.xm3.nsg13_lv_nmos[vdss]
+let vmargin_m4 = abs(@n.xota.xm4.nsg13_lv_nmos[vds]) - @n.xota.xm4.nsg13_lv_nmos[vdss]
+let vmargin_m3c = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
+let vmargin_m4c = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
+let vmargin_m5 = abs(@n.xota.xm5.nsg13_lv_nmos[vds]) - @n.xota.xm5.nsg13_lv_nmos[vdss]
+let vmargin_m6 = abs(@n.xota.xm6.nsg13_lv_nmos[vds]) - @n.xota.xm6.nsg13_lv_nmos[vdss]
+let vmargin_m7 = abs(@n.xota.xm7.nsg13_lv_pmos[vds]) - @n.xota.xm7.nsg13_lv_pmos[vdss]
+let vmargin_m8 = abs(@n.xota.xm8.nsg13_lv_pmos[vds]) - @n.xota.xm8.nsg13_lv_pmos[vdss]
+let vmargin_mt = abs(@n.xota.xmt.nsg13_lv_pmos[vds]) - @n.xota.xmt.nsg13_lv_pmos[vdss]
+let vmargin_mtc = abs(@n.xota.xmtc.nsg13_lv_pmos[vds]) - @n.xota.xmtc.nsg13_lv_pmos[vdss]
+let vmargin_mnc = abs(@n.xota.xmnc.nsg13_lv_nmos[vds]) - @n.xota.xmnc.nsg13_lv_nmos[vdss]
+let vmargin_mpd = abs(@n.xota.xmpd.nsg13_lv_pmos[vds]) - @n.xota.xmpd.nsg13_lv_pmos[vdss]
+let vmargin_mnr = abs(@n.xota.xmnr.nsg13_lv_nmos[vds]) - @n.xota.xmnr.nsg13_lv_nmos[vdss]
+let vmargin_mpr = abs(@n.xota.xmpr.nsg13_lv_pmos[vds]) - @n.xota.xmpr.nsg13_lv_pmos[vdss]
+let vmargin_mnb = abs(@n.xota.xmnb.nsg13_lv_nmos[vds]) - @n.xota.xmnb.nsg13_lv_nmos[vdss]
+let vmargin_mpb = abs(@n.xota.xmpb.nsg13_lv_pmos[vds]) - @n.xota.xmpb.nsg13_lv_pmos[vdss]
+let vmargin_all = vector(18)
+let vmargin_all[0] = vmargin_m1
+let vmargin_all[1] = vmargin_m2
+let vmargin_all[2] = vmargin_m3
+let vmargin_all[3] = vmargin_m4
+let vmargin_all[4] = vmargin_m3c
+let vmargin_all[5] = vmargin_m4c
+let vmargin_all[6] = vmargin_m5
+let vmargin_all[7] = vmargin_m6
+let vmargin_all[8] = vmargin_m7
+let vmargin_all[9] = vmargin_m8
+let vmargin_all[10] = vmargin_mt
+let vmargin_all[11] = vmargin_mtc
+let vmargin_all[12] = vmargin_mnc
+let vmargin_all[13] = vmargin_mpd
+let vmargin_all[14] = vmargin_mnr
+let vmargin_all[15] = vmargin_mpr
+let vmargin_all[16] = vmargin_mnb
+let vmargin_all[17] = vmargin_mpb
+let vmargin_min = vecmin(vmargin_all)
+print vmargin_m1 vmargin_m2 vmargin_m3 vmargin_m4 vmargin_m3c vmargin_m4c vmargin_m5 vmargin_m6 vmargin_m7 vmargin_m8 vmargin_mt vmargin_mtc vmargin_mnc vmargin_mpd vmargin_mnr vmargin_mpr vmargin_mnb vmargin_mpb vmargin_min
+let idd_ua = -i(vdd)*1e6
+print idd_ua
+
+* differential loop
+ac dec 40 10 10g
+let vid = v(ip) - v(in)
+let vod = v(outp) - v(outn)
+let tl = -(v(gp) - v(gn))/vid
+let adc = vod/vid
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let adb = db(adc)
+meas ac dc_gain_db find adb at=10
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph at=fc
+let pm_deg = 180 + phc
+let gbw_mhz = 0
+meas ac fu when adb=0 fall=1
+let gbw_mhz = fu/1e6
+let ugf_loop_mhz = fc/1e6
+print dc_gain_db pm_deg gbw_mhz ugf_loop_mhz
+
+* common-mode loop
+alter vjp acmag=0
+alter vjn acmag=0
+alter icm acmag=1
+ac dec 40 10 10g
+let zcl = v(xota.ctrl)
+alter cbrk capacitance=1
+ac dec 40 10 10g
+let zop = v(xota.ctrl)
+let tcm = ac2.zcl/zop - 1
+let tcdb = db(tcm)
+let tcph = 180/pi*cph(tcm)
+meas ac fcm when tcdb=0 fall=1
+meas ac phcm find tcph at=fcm
+let cm_pm_deg = 180 + phcm
+let cm_ugf_mhz = fcm/1e6
+print cm_pm_deg cm_ugf_mhz
+
+* gain at the swing ends
+alter cbrk capacitance=1e-18
+alter icm acmag=0
+alter vjp acmag=0.5
+alter vjn acmag=0.5
+alterparam vt=-0.3
+reset
+ac dec 10 10 100
+let gl = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_low_db find gl at=10
+alterparam vt=0.3
+reset
+ac dec 10 10 100
+let gh = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_high_db find gh at=10
+.endc
+.end

@@ -1,0 +1,48 @@
+Ravix switch bench: threshold against L and VSB, on-resistance over each switch's node range
+.param vdd=1.2
+
+* THRESHOLD PROBES
+* Vth is taken at 100 nA x W/L with 50 mV on the drain; the body is pulled below the source for VSB
+vgate g 0 0
+vdrain dth 0 0.05
+vb0 b0 0 0
+vb1 b1 0 -0.25
+vb2 b2 0 -0.45
+Xn13a s13a_d g 0 b0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vs13 dth s13a_d 0
+vs50a dth s50a_d 0
+Xn50a s50a_d g 0 b0 sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vs50b dth s50b_d 0
+Xn50b s50b_d g 0 b1 sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vs50c dth s50c_d 0
+Xn50c s50c_d g 0 b2 sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vs10a dth s10a_d 0
+Xn10a s10a_d g 0 b0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vs10b dth s10b_d 0
+Xn10b s10b_d g 0 b2 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* ON-RESISTANCE PROBE
+* One 1 um switch, gate at the supply, both terminals at the node level with 10 mV across
+vgon gon 0 {vdd}
+vnode node 0 0.25
+vacross dron node 10m
+Xron dron gon node 0 sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+.control
+dc vgate 0 1.0 2m
+meas dc vth_l013_vsb0 when i(vs13)=1.538e-6
+meas dc vth_l050_vsb0 when i(vs50a)=0.4e-6
+meas dc vth_l050_vsb025 when i(vs50b)=0.4e-6
+meas dc vth_l050_vsb045 when i(vs50c)=0.4e-6
+meas dc vth_l100_vsb0 when i(vs10a)=0.2e-6
+meas dc vth_l100_vsb045 when i(vs10b)=0.2e-6
+dc vnode 0.05 0.55 0.01
+let ron_um = 0.01/abs(i(vacross))
+meas dc ron_um_010 find ron_um at=0.10
+meas dc ron_um_025 find ron_um at=0.25
+meas dc ron_um_030 find ron_um at=0.30
+meas dc ron_um_040 find ron_um at=0.40
+meas dc ron_um_045 find ron_um at=0.45
+meas dc ron_um_050 find ron_um at=0.50
+.endc
+.end

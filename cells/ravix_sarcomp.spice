@@ -1,0 +1,31 @@
+.subckt ravix_sarcomp vdd vss inp inn clk q qb
+
+* CLOCK
+Xclkb clkb clk vdd vss sg13g2_inv_4   ; drives the tail and four reset gates
+
+* STRONGARM
+* PMOS inputs for the 0.25 V top plates. The input pair is long and wide for offset, and the latch
+* devices are longer than minimum because their mismatch is divided only by the pair's gain.
+XMT tail clkb vdd vdd sg13_lv_pmos w=4u l=0.3u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; low current keeps the pair near weak inversion
+XM1 dp inp tail vdd sg13_lv_pmos w=24u l=0.5u as=7.2p ad=7.2p ps=48.6u pd=48.6u   ; 12 um2 per side for offset
+XM2 dn inn tail vdd sg13_lv_pmos w=24u l=0.5u as=7.2p ad=7.2p ps=48.6u pd=48.6u
+XM3 outa outb dp vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; long L for latch offset, speed is not critical
+XM4 outb outa dn vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM5 outa outb vss vss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM6 outb outa vss vss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMR1 dp clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; reset within the p1 half cycle
+XMR2 dn clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMR3 outa clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMR4 outb clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* SR LATCH
+* Inverters isolate the StrongARM from the latch. Both inverters start every decision from the same state,
+* whereas a latch gate on the StrongARM output loads it by the previous result and gives about 1 mV of hysteresis.
+* outb wins when inp > inn, so sb sets q.
+* To start a run from a known state, set .ic on the q and qb nets (the NAND outputs).
+Xisa sa outa vdd vss sg13g2_inv_1
+Xisb sb outb vdd vss sg13g2_inv_1
+Xnandq q sb qb vdd vss sg13g2_nand2_1   ; drives one SAR logic input
+Xnandqb qb sa q vdd vss sg13g2_nand2_1
+
+.ends

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work. Each finding below was worked as a concrete failing case, the plan was
+changed, and the test or run that covers it is named. Rows marked *not built* name a bench or row that is still on
+the pending list (``signoff/pending``); they are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At -0.5, 0 and +0.5 FS the loop settles into limit cycles of period 8 or 4, so every SAR code of a run is
+       the same. A dead or inverted array, comparator or recombination still gives the right mean.
+     - breaks the check
+     - The converter bench compares every SAR code with the residue x2 - gamma*v1 it sampled. The recombination
+       tests use an ideal -6 dBFS stream that must fail with F2 inverted or F1 one cycle late.
+     - row ``sar_code_error`` (at most 2 LSB, every corner); ``tests/test_recombine.py``
+   * - DR-2
+     - With vicm at 0.15 V the PMOS input pair sits in triode at ss and ff, and OTA gain falls below 60 dB.
+     - breaks ``ota1_dc_gain``
+     - vicm = refcm = 0.25 V, second-stage Vov at most 0.07 V at tt.
+     - ``ota1_ac`` and ``ota2_ac`` print Vds - Vdsat of every device; row ``ota1_dc_gain``
+   * - DR-3
+     - Switched-capacitor CMFB switches at bias gate levels (0.45 to 0.88 V) never conduct at ss and -40 C.
+     - breaks the check at ss or ff
+     - The CMFB acts on a long-L NMOS whose gate stays below V_sw,max, and its nodes are in the switch bench.
+     - row ``switch_ron``; rows ``ota1_cm_pm`` and ``ota2_cm_pm``
+   * - DR-4
+     - The array's sampling enable came through a logic bridge, so it opened early (charge sharing with x2 while
+       the quantizer decides) or closed late (part of the p2 step sampled).
+     - breaks ``sndr`` on transistors
+     - The array gates a whole-cycle enable with p1 and p1d itself. Its bottom plates meet x2 only after qclk
+       falls, and leave on p1d fall.
+     - residue bench and row ``residue_error`` (*not built*); row ``sar_code_error`` in the converter
+   * - DR-5
+     - At -6 dBFS an output swings to 0.14 V, below an output-stage Vdsat of 0.16 to 0.19 V, and the model sees
+       one gain figure only.
+     - can break ``sndr``
+     - Output NMOS Vdsat at most 0.12 V at both extremes, swing fitted between 0.15 V and V_sw,max.
+     - ``ota1_ac`` prints the gain at the swing extremes; the model takes gain against output voltage (*not built*)
+   * - DR-6
+     - At ss, 1.08 V, -40 C a short switch (Vth 0.62 to 0.65 V with body effect) conducts only below about
+       0.3 V, where x1, x2 and refp must pass.
+     - breaks the switch requirement
+     - The switch bench measured Vth against L and VSB first. Switches are 0.5 um long, which conducts to 0.45 V,
+       and VR stays at 0.30 V.
+     - row ``switch_ron`` at ``ss_1p08v_m40c``
+   * - DR-7
+     - At power-up nothing sets the CMFB capacitors' charge, so the output common mode can settle where every
+       refreshing switch is off.
+     - breaks the check at ss
+     - The CMFB nodes get a defined start.
+     - powerup bench and row ``powerup_cm`` (*not built*)
+   * - DR-8
+     - A constant-gm bias at ff, 1.32 V, 125 C costs 7 to 9 dB of OTA gain against tt.
+     - breaks ``ota1_dc_gain`` at ff
+     - OTA1 targets 70 dB at tt.
+     - row ``ota1_dc_gain`` at ``ff_1p32v_125c``
+   * - DR-9
+     - At 0 FS the deck is symmetric, so the first strobe is a tie, and a v1 recorded differently from the v1 the
+       DACs used moves the mean by 1.25% FS per cycle in 80.
+     - can break ``dc_error``
+     - Latches start from .ic and x1 from a few millivolts. DAC select is v1 and p2d, from one latch. v1 is
+       recorded at mid-p2 with the drivers' threshold.
+     - rows ``dc_error_tt`` and ``dc_error`` at vin_fs = 0
+   * - DR-10
+     - A two-pole loop at 55 degrees settles to 0.1% only after 29 ns, and 350 uA cannot buy the phase margin
+       that 20 ns needs.
+     - breaks ``int1_settling``
+     - OTA1 at about 650 uA, PM about 70 degrees at the worst corner, Cc at least 1.3 pF.
+     - rows ``int1_settling`` and ``int1_pm``
+   * - DR-11
+     - OTA2 compensated for its p2 case has 33 to 36 degrees in cycle 0, when the array loads it at a feedback
+       factor near 1.
+     - breaks ``int2_pm``
+     - OTA2 is sized on the cycle-0 case at about 220 uA, with a 5 fF array unit.
+     - row ``int2_pm``, both phases, array load in cycle 0
+   * - DR-12
+     - A large reference decoupling behind 100 ohm averages the signal-dependent DAC charge into a sag that
+       follows u squared (HD3 of -74 dBc with 1 nF).
+     - degrades ``sndr``
+     - 50 to 100 pF of MIM decoupling per reference, so each kick settles inside its phase.
+     - converter deck; reference error measured by the model bench (*not built*)
+   * - DR-13
+     - The noise table left out the second integrator and assumed Cc of at least 1.3 pF without saying so.
+     - degrades ``sndr``
+     - The second integrator has its own line, total 1.57e-9 V2, 68.6 dB.
+     - model noise from .noise of both integrators (*not built*)
+   * - R2-1
+     - dac[2] and dac[1] crossed between logic and array give codes 0, 1, 4, 5, 5, 5, 6, 7 for remainders 0 to 7.
+       The error never exceeds 2 LSB, so ``sar_code_error`` passes while SNDR falls to about 63 dB. Each DC
+       run repeats one code, so three levels exercise about three residues.
+     - breaks ``sndr`` unseen
+     - A transistor bench of array, comparator and co-simulated logic, wired as in the converter, steps the residue
+       across the SAR range at every corner and holds the rms error beyond ideal quantization to 0.3 LSB.
+     - SAR ramp bench and row ``sar_ramp_error`` (*not built*)
+   * - R2-2
+     - The first integrator drawn as two separate leaves leaves its assembly (gp, gn, outp, outn wiring, clock
+       coupling, spacing) out of DRC, LVS and extraction, and crossed gp and gn would go unseen.
+     - breaks the drawn-core requirement
+     - The drawn core is ravix_int1 as one layout of both leaves and their wiring, with DRC, LVS and extraction on
+       it, and int1_pm and int1_settling taken from that netlist. The OTA leaf keeps its own layout for open-loop gain.
+     - ``signoff/int1.toml`` (*not built*)

@@ -1,0 +1,10 @@
+.subckt ravix_int2 vdd vss vinp vinn refp refn vicm vocm v1 v1b p1 p1d p2 p2d vbn vbp outp outn
+XOTA vdd vss gp gn outp outn vocm vbn vbp p1 p2 ravix_ota2
+XSC vdd vss vinp vinn refp refn vicm v1 v1b p1 p1d p2 p2d gp gn outp outn ravix_sc2
+
+* WIRE LOADS
+XWGP gp vss cparasitic c=10f
+XWGN gn vss cparasitic c=10f
+XWOP outp vss cparasitic c=20f
+XWON outn vss cparasitic c=20f
+.ends

@@ -1,0 +1,176 @@
+import os
+import re
+import resource
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Lines of an ngspice log that void a run. A failed gmin or source stepping is only a warning,
+# because the operating point then comes from a transient run.
+LOG_FAULTS = (
+    re.compile(r"\berror\b", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"^(?!\s*warning).*\bfailed\b", re.I),
+    re.compile(r"\bfatal\b", re.I),
+    re.compile(r"\baborted\b", re.I),
+    re.compile(r"simulation interrupted", re.I),
+    re.compile(r"\bsingular matrix\b", re.I),
+)
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?(\S+?)['\"]?\s*$", re.I)
+END = re.compile(r"^\s*\.end\s*$", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Settings:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    corner: str
+    temp: str
+    values: dict          # remaining SIGNOFF_* entries, by lower-case name
+
+
+def settings_from_environment(environ=None):
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"file not found: {path}")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}") from None
+    folder = Path(environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {name[len("SIGNOFF_"):].lower(): value for name, value in environ.items()
+              if name.startswith("SIGNOFF_")}
+    return Settings(header=header, netlist=netlist, folder=folder, vdd=vdd,
+                    corner=environ.get("SIGNOFF_CORNER", ""), temp=environ.get("SIGNOFF_TEMP", ""),
+                    values=values)
+
+
+def float_setting(settings, name, default=None):
+    text = settings.values.get(name)
+    if text is None:
+        if default is None:
+            raise BenchError(f"environment lacks SIGNOFF_{name.upper()}")
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
+
+
+# DECK ASSEMBLY
+def _expand(path, root, first, out):
+    lines = Path(path).read_text().replace("$ROOT", str(root)).splitlines()
+    if first:
+        lines = lines[1:]
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and os.path.abspath(match.group(1)).startswith(os.path.abspath(Path(root) / "levels") + os.sep):
+            if not Path(match.group(1)).is_file():
+                raise BenchError(f"level not found: {match.group(1)}")
+            _expand(match.group(1), root, False, out)
+        elif not END.match(line):
+            out.append(line)
+
+
+def _defines_stdcells(*paths):
+    for path in paths:
+        text = Path(path).read_text(errors="replace")
+        if "sg13g2_stdcell" in text or re.search(r"^\s*\.subckt\s+sg13g2_", text, re.I | re.M):
+            return True
+    return False
+
+
+def build_deck(template, settings, params=(), root=ROOT, extra=()):
+    """Deck text: the template's title, the header and netlist, the template with its levels
+    inlined and $ROOT replaced, then extra lines and .param overrides."""
+    template = Path(template)
+    title = template.read_text().splitlines()[0] if template.is_file() else ""
+    if not title.strip() or title.lstrip().startswith("."):
+        raise BenchError(f"template has no title line: {template}")
+
+    lines = [title, f".include {settings.header}", f".include {settings.netlist}"]
+
+    # A header that already brings the kit's cells must not get a second copy
+    if not _defines_stdcells(settings.header, settings.netlist):
+        lines.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / STDCELLS}")
+
+    body = []
+    _expand(template, root, True, body)
+    lines += body
+    lines += list(extra)
+    lines += [f".param {name}={value}" for name, value in params]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# RUN
+@dataclass
+class Run:
+    log: str
+    seconds: float        # wall clock
+    cpu_seconds: float    # ngspice and its children
+
+
+def run_ngspice(deck_path, log_path):
+    deck_path, log_path = Path(deck_path), Path(log_path)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        fault = first_fault(text)
+        raise BenchError(f"ngspice exit {result.returncode}" + (f": {fault}" if fault else ""))
+    return Run(log=text, seconds=seconds, cpu_seconds=cpu)
+
+
+def first_fault(log):
+    for line in log.splitlines():
+        if any(pattern.search(line) for pattern in LOG_FAULTS):
+            return line.strip()
+    return None
+
+
+def check_log(log):
+    fault = first_fault(log)
+    if fault:
+        raise BenchError(f"ngspice: {fault}")
+
+
+def read_measures(log, names):
+    """Values printed as `name = number` in the log, the last one of each name."""
+    found = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BenchError(f"measure missing from the log: {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def format_figures(figures):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())

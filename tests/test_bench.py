@@ -1,0 +1,103 @@
+import pytest
+
+from ravix.bench import BenchError, build_deck, check_log, read_measures, settings_from_environment
+
+LOG = """
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Transient op finished successfully
+No. of Data Rows : 29151
+window_start        =  1.025750e-06
+window_end          =  5.025750e-06
+supply_w            =  1.912000e-03 from=  1.025750e-06 to=  5.025750e-06
+refp_w              = -4.1e-5 from=  1.025750e-06 to=  5.025750e-06
+"""
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "root"
+    (root / "levels").mkdir(parents=True)
+    (root / "levels" / "top.spice").write_text(".include $ROOT/levels/leaf.spice\n.subckt top a\n.ends\n")
+    (root / "levels" / "leaf.spice").write_text(".subckt leaf a\nalogic a b m\n.model m d_cosim simulation=\"$ROOT/build/x.so\"\n.ends\n")
+    template = root / "deck.sp"
+    template.write_text("Deck title\n.param vin_fs=0\n.include $ROOT/levels/top.spice\n.include /elsewhere/lib.spice\n"
+                        "xtop a top\n.control\nrun\n.endc\n.end\n")
+    run = tmp_path / "run"
+    header = tmp_path / "header.sp"
+    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n.include /kit/sg13g2_stdcell.spice\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt ravix_bias vdd vss vbn vbp\n.ends\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
+               "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt", "SIGNOFF_VIN_FS": "-0.5"}
+    return root, template, environ
+
+
+def test_deck_order_and_substitution(project):
+    root, template, environ = project
+    settings = settings_from_environment(environ)
+    assert settings.folder.is_dir() and settings.values["vin_fs"] == "-0.5"
+    lines = build_deck(template, settings, params=[("vin_fs", "-0.5")], root=root).splitlines()
+
+    assert lines[0] == "Deck title"
+    assert lines[1] == f".include {environ['SIGNOFF_HEADER']}"
+    assert lines[2] == f".include {environ['SIGNOFF_NETLIST']}"
+    assert not any("$ROOT" in line for line in lines)
+    assert not any("levels/" in line for line in lines)
+    assert f'simulation="{root}/build/x.so"' in "\n".join(lines)
+    assert lines.index(".subckt leaf a") < lines.index(".subckt top a") < lines.index("xtop a top")
+    assert ".include /elsewhere/lib.spice" in lines
+    assert lines[-3:] == [".endc", ".param vin_fs=-0.5", ".end"]
+    assert sum(line.strip() == ".end" for line in lines) == 1
+
+
+def test_kit_cells_added_once(project):
+    root, template, environ = project
+    settings = settings_from_environment(environ)
+    assert sum("stdcell" in line for line in build_deck(template, settings, root=root).splitlines()) == 0
+
+    header = settings.header
+    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
+    assert sum("sg13g2_stdcell.spice" in line for line in build_deck(template, settings, root=root).splitlines()) == 1
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_missing_environment_raises(project, name):
+    _, _, environ = project
+    del environ[name]
+    with pytest.raises(BenchError):
+        settings_from_environment(environ)
+
+
+def test_missing_files_raise(project, tmp_path):
+    root, template, environ = project
+    with pytest.raises(BenchError):
+        settings_from_environment(dict(environ, SIGNOFF_NETLIST=str(tmp_path / "none.sp")))
+    with pytest.raises(BenchError):
+        settings_from_environment(dict(environ, SIGNOFF_VDD="high"))
+    (root / "levels" / "leaf.spice").unlink()
+    with pytest.raises(BenchError):
+        build_deck(template, settings_from_environment(environ), root=root)
+
+
+def test_measures():
+    values = read_measures(LOG, ["window_start", "supply_w", "refp_w"])
+    assert values == {"window_start": 1.02575e-06, "supply_w": 1.912e-03, "refp_w": -4.1e-5}
+    with pytest.raises(BenchError, match="vocm_w"):
+        read_measures(LOG, ["supply_w", "vocm_w"])
+
+
+def test_clean_log_passes():
+    check_log(LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  supply_w  avg(TRIG) : no such vector",
+    " meas tran window_end when v(frame)=vexprint2 fall=12 td=110n failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1e-21: cause unrecorded.",
+    "Transient solution failed -",
+    "ERROR: (internal)  This pointer is not owned",
+])
+def test_faulty_log_raises(line):
+    with pytest.raises(BenchError):
+        check_log(LOG + line + "\n")
