@@ -18,9 +18,7 @@ xl2 p2 0 cparasitic c=0.5p
 xl2d p2d 0 cparasitic c=0.5p
 xlq qclk 0 cparasitic c=0.5p
 
-* Start from zero with uic. The operating point of the full generator does not converge at ss and -40 C,
-* and the clock sets every node within the first cycle, while the figures are taken from the third.
-.tran 10p 160n 0 20p uic
+.tran 10p 160n 0 20p
 
 .control
 save p1 p1d p2 p2d qclk vdd i(vsup)

@@ -9,13 +9,12 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 
 * CLOCK AND RESET
-* 20 MHz, rising at 25.5 ns and every 50 ns after. The clock starts high, so p2 is low and the SAR
-* comparator rests in reset at the operating point, where a strobed latch would not settle.
-* Reset is released between clock edges at 110 ns, so frame 1 starts at 225.5 ns, three rises later.
-vclk clk_source 0 pulse({vdd} 0 0.5n 0.5n 0.5n 24.5n 50n)
+* 20 MHz, rising at 25 ns and every 50 ns after. Reset is released between clock edges at 310 ns,
+* so frame 1 starts at 425 ns, three rises later, and frame 3 a microsecond after power-up.
+vclk clk_source 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n)
 rclk clk_source clk 100
 xbclk clk_logic clk vdd 0 sg13g2_buf_2
-vrst rst_source 0 pwl(0 0 110n 0 110.5n {vdd})
+vrst rst_source 0 pwl(0 0 310n 0 310.5n {vdd})
 rrst rst_source rst_in 100
 xbrst rst_n rst_in vdd 0 sg13g2_buf_2
 
@@ -43,16 +42,22 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 + code5 code4 code3 code2 code1 code0 frame ravix_sar_logic
 
 * INITIAL STATE
-* Both comparator latches start from a known state, and x1 starts 4 mV off balance so that
-* no run begins on a tie.
+* The run starts from these values (uic), because the operating point of the switched-capacitor loop
+* does not converge and its transient fallback leaves the OTAs at a rail. The bias starts up in about
+* 0.5 us, and the first two words are discarded anyway. x1 starts 4 mV off balance, so that no run
+* begins on a tie.
 .ic v(v1)=0 v(xmod.v1b)={vdd} v(cmp)=0 v(xmod.cmpb)={vdd}
-.ic v(xmod.x1p)=0.302 v(xmod.x1n)=0.298
+.ic v(xmod.x1p)=0.302 v(xmod.x1n)=0.298 v(xmod.x2p)=0.30 v(xmod.x2n)=0.30
 
-* The step also sets the grid of the recorded waveform. 0.2 ns keeps a run near 10 minutes
-* and reads x2 within 0.01 LSB, because x2 is flat when p1 falls.
-.tran 0.2n {226n + frames*400n + 10n}
+* The step bound of 0.25 ns also sets the grid of the recorded waveform. x2 is flat when p1 falls,
+* where it is read.
+.tran 0.25n {425n + frames*400n + 10n} uic
 
 .control
+* XSPICE devices make ngspice cut trtol to 1, which takes the OTA settling in 10 ps steps, a run of
+* about an hour. At 150 a run takes about 16 minutes at tt. At 500 the step no longer follows the
+* clock generator's edges, and a quantizer strobe stopped the run with "timestep too small".
+set xtrtol=150
 set wr_singlescale
 set wr_vecnames
 save clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)
@@ -63,8 +68,8 @@ run
 * POWER
 * Averaged over frames 3 to 12, from the marker fall that starts frame 3 to the one that starts frame 13
 let half = v(vdd_source)[0]/2
-meas tran window_start when v(frame)=$&half fall=2 td=110n
-meas tran window_end when v(frame)=$&half fall=12 td=110n
+meas tran window_start when v(frame)=$&half fall=2 td=310n
+meas tran window_end when v(frame)=$&half fall=12 td=310n
 let supply = -v(vdd_source)*i(vsupply)
 let refp_draw = -v(refp_source)*i(vrefp)
 let refn_draw = -v(refn_source)*i(vrefn)

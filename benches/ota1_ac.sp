@@ -1,6 +1,7 @@
 OTA1 open-loop gain, integration-phase loop margin and CMFB margin
 .param vdd=1.2
 .param vt=0
+.param ph1=0
 
 * SUPPLY, BIAS AND LEVELS
 vdd vdd 0 {vdd}
@@ -19,13 +20,13 @@ cic vicm 0 50p
 coc vocm 0 50p
 
 * STATIC INTEGRATION PHASE
-* p2 and p2d held high, v1 = 1, so the DAC switches to refp and refn are on.
+* p2 and p2d held high, v1 = 1, so the DAC switches to refp and refn are on. ph1 = 1 holds p1 instead.
 rp1 p1s p1 100
 rp2 p2s p2 100
-vp1 p1s 0 0
-vp1d p1d 0 0
-vp2 p2s 0 {vdd}
-vp2d p2d 0 {vdd}
+vp1 p1s 0 {ph1*vdd}
+vp1d p1d 0 {ph1*vdd}
+vp2 p2s 0 {(1-ph1)*vdd}
+vp2d p2d 0 {(1-ph1)*vdd}
 vv1 v1 0 {vdd}
 vv1b v1b 0 0
 vinp vinp 0 0.25
@@ -58,62 +59,89 @@ efp fp 0 vol='0.25 + 0.5*({vt} - v(outp) + v(outn))'
 efn fn 0 vol='0.25 - 0.5*({vt} - v(outp) + v(outn))'
 lfp fp gp 1e12
 lfn fn gn 1e12
-* The switched-capacitor CMFB holds ctrl = vcmr + outcm - vocm on average. A clamped source gives the
-* same law at DC through 1e12 H, so the AC run sees only the static CMFB capacitors.
-ecm cmd 0 vol='max(0.1, min(0.45, v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm)))'
-lcm cmd xota.ctrl 1e12
+* SC CMFB REFRESH
+* In steady state the refresh caps move 2*fs*Cr of charge per volt between ctrl and the level
+* vcmr + outcm - vocm, so gsc stands in for them. It sets the CMFB operating point and gives the
+* common-mode loop its gain below the sense-cap corner, which static switches alone do not.
+gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+
+* SUMMING-NODE COMMON MODE
+* Each p2 the Cs1 top plates, reset to vicm in p1, share charge with the summing nodes. gsg stands in
+* for that (fs*Cs1 per side) and acts on the common mode only, so the loop break above stays exact.
+gsgp 0 gp cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
+gsgn 0 gn cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
 
 * CMFB LOOP PROBE
-* Blackman: T = Zopen/Zclosed - 1 at ctrl. cbrk ties the CMFB mirror node to AC ground in the open run.
+* Blackman's formula at ctrl, T = Zopen/Zclosed - 1. In the open run cbrk holds the CMFB mirror node cmp
+* at AC ground, which removes the only path from ctrl to the outputs. The loop is probed with the
+* switches held in p2 (sense caps on ctrl) and in p1 (refresh caps in parallel with them).
 icm 0 xota.ctrl dc 0 ac 0
 cbrk xota.cmp 0 1e-18
 
 .control
 set noaskquit
 op
+let vmargin_mt = abs(@n.xota.xmt.nsg13_lv_pmos[vds]) - @n.xota.xmt.nsg13_lv_pmos[vdss]
 let vmargin_m1 = abs(@n.xota.xm1.nsg13_lv_pmos[vds]) - @n.xota.xm1.nsg13_lv_pmos[vdss]
 let vmargin_m2 = abs(@n.xota.xm2.nsg13_lv_pmos[vds]) - @n.xota.xm2.nsg13_lv_pmos[vdss]
 let vmargin_m3 = abs(@n.xota.xm3.nsg13_lv_nmos[vds]) - @n.xota.xm3.nsg13_lv_nmos[vdss]
 let vmargin_m4 = abs(@n.xota.xm4.nsg13_lv_nmos[vds]) - @n.xota.xm4.nsg13_lv_nmos[vdss]
 let vmargin_m3c = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
 let vmargin_m4c = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
-let vmargin_m5 = abs(@n.xota.xm5.nsg13_lv_nmos[vds]) - @n.xota.xm5.nsg13_lv_nmos[vdss]
-let vmargin_m6 = abs(@n.xota.xm6.nsg13_lv_nmos[vds]) - @n.xota.xm6.nsg13_lv_nmos[vdss]
-let vmargin_m7 = abs(@n.xota.xm7.nsg13_lv_pmos[vds]) - @n.xota.xm7.nsg13_lv_pmos[vdss]
-let vmargin_m8 = abs(@n.xota.xm8.nsg13_lv_pmos[vds]) - @n.xota.xm8.nsg13_lv_pmos[vdss]
-let vmargin_mt = abs(@n.xota.xmt.nsg13_lv_pmos[vds]) - @n.xota.xmt.nsg13_lv_pmos[vdss]
-let vmargin_mtc = abs(@n.xota.xmtc.nsg13_lv_pmos[vds]) - @n.xota.xmtc.nsg13_lv_pmos[vdss]
+let vmargin_mtp = abs(@n.xota.xmtp.nsg13_lv_pmos[vds]) - @n.xota.xmtp.nsg13_lv_pmos[vdss]
+let vmargin_mtn = abs(@n.xota.xmtn.nsg13_lv_pmos[vds]) - @n.xota.xmtn.nsg13_lv_pmos[vdss]
+let vmargin_msp = abs(@n.xota.xmsp.nsg13_lv_pmos[vds]) - @n.xota.xmsp.nsg13_lv_pmos[vdss]
+let vmargin_msn = abs(@n.xota.xmsn.nsg13_lv_pmos[vds]) - @n.xota.xmsn.nsg13_lv_pmos[vdss]
+let vmargin_m5 = abs(@n.xota.xm5.nsg13_lv_pmos[vds]) - @n.xota.xm5.nsg13_lv_pmos[vdss]
+let vmargin_m6 = abs(@n.xota.xm6.nsg13_lv_pmos[vds]) - @n.xota.xm6.nsg13_lv_pmos[vdss]
+let vmargin_m7 = abs(@n.xota.xm7.nsg13_lv_nmos[vds]) - @n.xota.xm7.nsg13_lv_nmos[vdss]
+let vmargin_m8 = abs(@n.xota.xm8.nsg13_lv_nmos[vds]) - @n.xota.xm8.nsg13_lv_nmos[vdss]
 let vmargin_mnc = abs(@n.xota.xmnc.nsg13_lv_nmos[vds]) - @n.xota.xmnc.nsg13_lv_nmos[vdss]
 let vmargin_mpd = abs(@n.xota.xmpd.nsg13_lv_pmos[vds]) - @n.xota.xmpd.nsg13_lv_pmos[vdss]
 let vmargin_mnr = abs(@n.xota.xmnr.nsg13_lv_nmos[vds]) - @n.xota.xmnr.nsg13_lv_nmos[vdss]
 let vmargin_mpr = abs(@n.xota.xmpr.nsg13_lv_pmos[vds]) - @n.xota.xmpr.nsg13_lv_pmos[vdss]
 let vmargin_mnb = abs(@n.xota.xmnb.nsg13_lv_nmos[vds]) - @n.xota.xmnb.nsg13_lv_nmos[vdss]
 let vmargin_mpb = abs(@n.xota.xmpb.nsg13_lv_pmos[vds]) - @n.xota.xmpb.nsg13_lv_pmos[vdss]
-let vmargin_all = vector(18)
-let vmargin_all[0] = vmargin_m1
-let vmargin_all[1] = vmargin_m2
-let vmargin_all[2] = vmargin_m3
-let vmargin_all[3] = vmargin_m4
-let vmargin_all[4] = vmargin_m3c
-let vmargin_all[5] = vmargin_m4c
-let vmargin_all[6] = vmargin_m5
-let vmargin_all[7] = vmargin_m6
-let vmargin_all[8] = vmargin_m7
-let vmargin_all[9] = vmargin_m8
-let vmargin_all[10] = vmargin_mt
-let vmargin_all[11] = vmargin_mtc
-let vmargin_all[12] = vmargin_mnc
-let vmargin_all[13] = vmargin_mpd
-let vmargin_all[14] = vmargin_mnr
-let vmargin_all[15] = vmargin_mpr
-let vmargin_all[16] = vmargin_mnb
-let vmargin_all[17] = vmargin_mpb
+let vmargin_mnb2 = abs(@n.xota.xmnb2.nsg13_lv_nmos[vds]) - @n.xota.xmnb2.nsg13_lv_nmos[vdss]
+let vmargin_mpb2 = abs(@n.xota.xmpb2.nsg13_lv_pmos[vds]) - @n.xota.xmpb2.nsg13_lv_pmos[vdss]
+let vmargin_all = vector(23)
+let vmargin_all[0] = vmargin_mt
+let vmargin_all[1] = vmargin_m1
+let vmargin_all[2] = vmargin_m2
+let vmargin_all[3] = vmargin_m3
+let vmargin_all[4] = vmargin_m4
+let vmargin_all[5] = vmargin_m3c
+let vmargin_all[6] = vmargin_m4c
+let vmargin_all[7] = vmargin_mtp
+let vmargin_all[8] = vmargin_mtn
+let vmargin_all[9] = vmargin_msp
+let vmargin_all[10] = vmargin_msn
+let vmargin_all[11] = vmargin_m5
+let vmargin_all[12] = vmargin_m6
+let vmargin_all[13] = vmargin_m7
+let vmargin_all[14] = vmargin_m8
+let vmargin_all[15] = vmargin_mnc
+let vmargin_all[16] = vmargin_mpd
+let vmargin_all[17] = vmargin_mnr
+let vmargin_all[18] = vmargin_mpr
+let vmargin_all[19] = vmargin_mnb
+let vmargin_all[20] = vmargin_mpb
+let vmargin_all[21] = vmargin_mnb2
+let vmargin_all[22] = vmargin_mpb2
 let vmargin_min = vecmin(vmargin_all)
-print vmargin_m1 vmargin_m2 vmargin_m3 vmargin_m4 vmargin_m3c vmargin_m4c vmargin_m5 vmargin_m6 vmargin_m7 vmargin_m8 vmargin_mt vmargin_mtc vmargin_mnc vmargin_mpd vmargin_mnr vmargin_mpr vmargin_mnb vmargin_mpb vmargin_min
+print vmargin_mt vmargin_m1 vmargin_m2 vmargin_m3 vmargin_m4 vmargin_m3c vmargin_m4c vmargin_mtp
+print vmargin_mtn vmargin_msp vmargin_msn vmargin_m5 vmargin_m6 vmargin_m7 vmargin_m8 vmargin_mnc
+print vmargin_mpd vmargin_mnr vmargin_mpr vmargin_mnb vmargin_mpb vmargin_mnb2 vmargin_mpb2
+print vmargin_min
 let idd_ua = -i(vdd)*1e6
-print idd_ua
+let vctrl = v(xota.ctrl)
+let vxp = v(xota.xp)
+let vfp = v(xota.fp)
+let voutcm = (v(outp)+v(outn))/2
+let vcmr = v(xota.vcmr)
+print idd_ua vctrl vcmr vxp vfp voutcm
 
-* differential loop
+* DIFFERENTIAL LOOP
 ac dec 40 10 10g
 let vid = v(ip) - v(in)
 let vod = v(outp) - v(outn)
@@ -126,35 +154,68 @@ meas ac dc_gain_db find adb at=10
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let pm_deg = 180 + phc
-let gbw_mhz = 0
 meas ac fu when adb=0 fall=1
 let gbw_mhz = fu/1e6
 let ugf_loop_mhz = fc/1e6
 print dc_gain_db pm_deg gbw_mhz ugf_loop_mhz
 
-* common-mode loop
+* COMMON-MODE LOOP, P2 THEN P1
+* T is large, positive and real at 1 kHz, so the principal phase gives the margin.
 alter vjp acmag=0
 alter vjn acmag=0
 alter icm acmag=1
-ac dec 40 10 10g
+ac dec 40 1k 10g
 let zcl = v(xota.ctrl)
 alter cbrk capacitance=1
-ac dec 40 10 10g
+ac dec 40 1k 10g
 let zop = v(xota.ctrl)
-let tcm = ac2.zcl/zop - 1
+let tcm = zop/ac2.zcl - 1
 let tcdb = db(tcm)
-let tcph = 180/pi*cph(tcm)
-meas ac fcm when tcdb=0 fall=1
-meas ac phcm find tcph at=fcm
-let cm_pm_deg = 180 + phcm
-let cm_ugf_mhz = fcm/1e6
-print cm_pm_deg cm_ugf_mhz
+let tcph = 180/pi*ph(tcm)
+print tcdb[0] tcdb[40] tcdb[80] tcdb[120] tcdb[160] tcdb[200] tcdb[240] tcdb[280] tcph[0] tcph[120] tcph[200] tcph[240]
+meas ac fcm2 when tcdb=0 fall=1
+meas ac phcm2 find tcph at=fcm2
+meas ac tcm_lf_db find tcdb at=1k
+let cm_pm_p2_deg = 180 + phcm2
+if cm_pm_p2_deg > 180
+  let cm_pm_p2_deg = cm_pm_p2_deg - 360
+end
+set cmpm2 = "$&cm_pm_p2_deg"
+set cmf2 = "$&fcm2"
+alter cbrk capacitance=1e-18
+alterparam ph1=1
+reset
+ac dec 40 1k 10g
+let zcl = v(xota.ctrl)
+alter cbrk capacitance=1
+ac dec 40 1k 10g
+let zop = v(xota.ctrl)
+let tcm = zop/ac4.zcl - 1
+let tcdb = db(tcm)
+let tcph = 180/pi*ph(tcm)
+meas ac fcm1 when tcdb=0 fall=1
+meas ac phcm1 find tcph at=fcm1
+let cm_pm_p1_deg = 180 + phcm1
+if cm_pm_p1_deg > 180
+  let cm_pm_p1_deg = cm_pm_p1_deg - 360
+end
+let cm_pm_p2_deg = $cmpm2
+let cm_pm_deg = cm_pm_p2_deg
+if cm_pm_p1_deg < cm_pm_p2_deg
+  let cm_pm_deg = cm_pm_p1_deg
+end
+let cm_ugf_mhz = $cmf2/1e6
+if fcm1 > $cmf2
+  let cm_ugf_mhz = fcm1/1e6
+end
+print cm_pm_p2_deg cm_pm_p1_deg cm_pm_deg cm_ugf_mhz
 
-* gain at the swing ends
+* GAIN AT THE SWING ENDS
 alter cbrk capacitance=1e-18
 alter icm acmag=0
 alter vjp acmag=0.5
 alter vjn acmag=0.5
+alterparam ph1=0
 alterparam vt=-0.3
 reset
 ac dec 10 10 100

@@ -1,48 +1,57 @@
 .subckt ravix_ota1 vdd vss inp inn outp outn vocm vbn vbp p1 p2
 
-* INPUT STAGE
-* The lv NMOS has a gds/Id near 0.5/V at any L, so the loads are cascoded. There is no headroom for a PMOS cascode.
-XMT tail vbp vdd vdd sg13_lv_pmos w=48.8u l=1u ng=8 as=14.6p ad=14.6p ps=98.2u pd=98.2u   ; 122 uA
-XMTC tail cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; CMFB share, 40 uA at ctrl = vcmr
-XM1 xp inp tail tail sg13_lv_pmos w=80u l=1u ng=16 as=24p ad=24p ps=161u pd=161u
-XM2 xn inn tail tail sg13_lv_pmos w=80u l=1u ng=16 as=24p ad=24p ps=161u pd=161u
-XM3C xp vnc sp vss sg13_lv_nmos w=80u l=0.5u ng=16 as=24p ad=24p ps=161u pd=161u
-XM4C xn vnc sn vss sg13_lv_nmos w=80u l=0.5u ng=16 as=24p ad=24p ps=161u pd=161u
-XM3 sp vcmr vss vss sg13_lv_nmos w=80u l=2u ng=8 as=24p ad=24p ps=161u pd=161u   ; 80 uA, 4x the replica
-XM4 sn vcmr vss vss sg13_lv_nmos w=80u l=2u ng=8 as=24p ad=24p ps=161u pd=161u
+* FOLDED-CASCODE INPUT STAGE
+XMT tail vp2 vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u   ; 160 uA, L = 2 um for output resistance
+XM1 fp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=40 as=48p ad=48p ps=320.6u pd=320.6u   ; near weak inversion for gm/Id
+XM2 fn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=40 as=48p ad=48p ps=320.6u pd=320.6u
+XM3 fp vn2 vss vss sg13_lv_nmos w=136u l=2u ng=34 as=40.8p ad=40.8p ps=272.6u pd=272.6u   ; 130 uA, wide for Vdsat at ff
+XM4 fn vn2 vss vss sg13_lv_nmos w=136u l=2u ng=34 as=40.8p ad=40.8p ps=272.6u pd=272.6u
+XM3C xp vnc fp vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u
+XM4C xn vnc fn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u
+XMTP xp vbp vdd vdd sg13_lv_pmos w=13u l=1u ng=3 as=3.9p ad=3.9p ps=26.6u pd=26.6u   ; 32 uA, sets ctrl near vcmr and so the output CM near vocm
+XMTN xn vbp vdd vdd sg13_lv_pmos w=13u l=1u ng=3 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XMSP xp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; CMFB share, the rest of the fold current
+XMSN xn cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * OUTPUT STAGE
-XM5 outp xp vss vss sg13_lv_nmos w=90u l=0.5u ng=18 as=27p ad=27p ps=181u pd=181u
-XM6 outn xn vss vss sg13_lv_nmos w=90u l=0.5u ng=18 as=27p ad=27p ps=181u pd=181u
-XM7 outp vbp vdd vdd sg13_lv_pmos w=88u l=1u ng=11 as=26.4p ad=26.4p ps=176.6u pd=176.6u   ; 220 uA
-XM8 outn vbp vdd vdd sg13_lv_pmos w=88u l=1u ng=11 as=26.4p ad=26.4p ps=176.6u pd=176.6u
+XM5 outp xp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30 as=36p ad=36p ps=240.6u pd=240.6u
+XM6 outn xn vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30 as=36p ad=36p ps=240.6u pd=240.6u
+XM7 outp vn2 vss vss sg13_lv_nmos w=200u l=2u ng=50 as=60p ad=60p ps=400.6u pd=400.6u   ; 190 uA
+XM8 outn vn2 vss vss sg13_lv_nmos w=200u l=2u ng=50 as=60p ad=60p ps=400.6u pd=400.6u
+
+* The sinks must pull the falling output as fast as the PMOS pushes the rising one. With less than
+* about 190 uA the output common mode jumps by 100 mV during the step and the integrator overshoots.
 
 * MILLER COMPENSATION
-XRZP xp zp vss rppd w=1u l=1.5u
-XRZN xn zn vss rppd w=1u l=1.5u
-XCCP zp outp cap_cmim w=29.44u l=29.44u   ; 1.3 pF
+XRZP xp zp vss rppd w=1u l=5u   ; zero near the loop crossover, worth about 10 deg
+XRZN xn zn vss rppd w=1u l=5u
+XCCP zp outp cap_cmim w=29.44u l=29.44u   ; 1.3 pF, the noise floor, for GBW 96 MHz at ss
 XCCN zn outn cap_cmim w=29.44u l=29.44u
 
 * LOCAL BIAS
-* The replica diode sets vcmr for the loads and the CMFB. Long L keeps it below the switch limit when cold.
-XMPR vcmr vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
+XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10.4u l=2u ng=3 as=3.12p ad=3.12p ps=21.4u pd=21.4u
 XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNB vnc vnc vss vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
+XMPR vcmr vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; vcmr below the switch limit when cold
+XMNP2 vp2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
+XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * CMFB CONTROL
-XMNC cmp ctrl vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMNC cmp ctrl vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; long L keeps ctrl below the switch limit
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
-* Weak path from ctrl to vcmr. It gives the CMFB capacitors a defined charge before the clocks run.
-* At ctrl = vcmr the tail carries 2 uA more than the loads sink, so the outputs start low where every switch conducts.
-XML ctrl vdd vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined
+* charge at power-up without loading ctrl once the clocks run.
+XML ctrl vnc vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * SWITCHED-CAPACITOR CMFB
-XCSP outp ctrl cap_cmim w=8.16u l=8.16u   ; 100 fF sense
-XCSN outn ctrl cap_cmim w=8.16u l=8.16u
-XCRP tp bp cap_cmim w=5.77u l=5.77u   ; 50 fF refresh
-XCRN tn bn cap_cmim w=5.77u l=5.77u
+XCSP outp ctrl cap_cmim w=8.165u l=8.165u   ; 100 fF sense
+XCSN outn ctrl cap_cmim w=8.165u l=8.165u
+XCRP tp bp cap_cmim w=5.774u l=5.774u   ; 50 fF refresh
+XCRN tn bn cap_cmim w=5.774u l=5.774u
 XS1 tp p1 outp vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XS2 bp p1 ctrl vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XS3 tn p1 outn vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u

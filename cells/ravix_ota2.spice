@@ -1,55 +1,63 @@
 .subckt ravix_ota2 vdd vss inp inn outp outn vocm vbn vbp p1 p2
 
-* INPUT STAGE
-* The lv NMOS has a gds/Id near 0.5/V at any L, so the loads are cascoded. There is no headroom for a PMOS cascode.
-XMT tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; 40 uA
-XMTC tail cmp vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u   ; CMFB share, 15 uA at ctrl = vcmr
-XM1 xp inp tail tail sg13_lv_pmos w=14u l=1u ng=4 as=4.2p ad=4.2p ps=28.6u pd=28.6u
-XM2 xn inn tail tail sg13_lv_pmos w=14u l=1u ng=4 as=4.2p ad=4.2p ps=28.6u pd=28.6u
-XM3C xp vnc sp vss sg13_lv_nmos w=27u l=0.5u ng=6 as=8.1p ad=8.1p ps=54.6u pd=54.6u
-XM4C xn vnc sn vss sg13_lv_nmos w=27u l=0.5u ng=6 as=8.1p ad=8.1p ps=54.6u pd=54.6u
-XM3 sp vcmr vss vss sg13_lv_nmos w=27u l=2u ng=3 as=8.1p ad=8.1p ps=54.6u pd=54.6u   ; 27 uA, 2.7x the replica
-XM4 sn vcmr vss vss sg13_lv_nmos w=27u l=2u ng=3 as=8.1p ad=8.1p ps=54.6u pd=54.6u
+* FOLDED-CASCODE INPUT STAGE
+XMT tail vp2 vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u   ; 80 uA, L = 2 um for output resistance
+XM1 fp inp tail tail sg13_lv_pmos w=80u l=0.5u ng=20 as=24p ad=24p ps=160.6u pd=160.6u   ; near weak inversion for gm/Id
+XM2 fn inn tail tail sg13_lv_pmos w=80u l=0.5u ng=20 as=24p ad=24p ps=160.6u pd=160.6u
+XM3 fp vn2 vss vss sg13_lv_nmos w=135u l=2u ng=34 as=40.5p ad=40.5p ps=270.6u pd=270.6u   ; 65 uA, wide for Vdsat at ff
+XM4 fn vn2 vss vss sg13_lv_nmos w=135u l=2u ng=34 as=40.5p ad=40.5p ps=270.6u pd=270.6u
+XM3C xp vnc fp vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
+XM4C xn vnc fn vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
+XMTP xp vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 5 uA fixed part of the fold load
+XMTN xn vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMSP xp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA CMFB share, large so the output CM holds within 10 mV over corners
+XMSN xn cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * OUTPUT STAGE
-XM5 outp xp vss vss sg13_lv_nmos w=31u l=0.5u ng=6 as=9.3p ad=9.3p ps=62.6u pd=62.6u
-XM6 outn xn vss vss sg13_lv_nmos w=31u l=0.5u ng=6 as=9.3p ad=9.3p ps=62.6u pd=62.6u
-XM7 outp vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=9p ad=9p ps=60.6u pd=60.6u   ; 75 uA
-XM8 outn vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=9p ad=9p ps=60.6u pd=60.6u
+XM5 outp xp vdd vdd sg13_lv_pmos w=45u l=0.5u ng=11 as=13.5p ad=13.5p ps=90.6u pd=90.6u   ; short L keeps the output pole above the cycle-0 crossover
+XM6 outn xn vdd vdd sg13_lv_pmos w=45u l=0.5u ng=11 as=13.5p ad=13.5p ps=90.6u pd=90.6u
+XM7 outp vn2 vss vss sg13_lv_nmos w=144u l=2u ng=36 as=43.2p ad=43.2p ps=288.6u pd=288.6u   ; 69 uA for the CDAC kick, wide for Vdsat at the low swing end
+XM8 outn vn2 vss vss sg13_lv_nmos w=144u l=2u ng=36 as=43.2p ad=43.2p ps=288.6u pd=288.6u
 
 * MILLER COMPENSATION
-XRZP xp zp vss rppd w=1u l=3u
-XRZN xn zn vss rppd w=1u l=3u
-XCCP zp outp cap_cmim w=16.33u l=16.33u   ; 0.4 pF, set by the CDAC load in cycle 0
-XCCN zn outn cap_cmim w=16.33u l=16.33u
+XRZP xp zp vss rppd w=1u l=5u   ; zero near the loop crossover
+XRZN xn zn vss rppd w=1u l=5u
+XCCP zp outp cap_cmim w=20u l=20u   ; 0.6 pF, PM near 70 deg in cycle 0 (CDAC load, feedback factor near 1)
+XCCN zn outn cap_cmim w=20u l=20u
 
 * LOCAL BIAS
-* The replica diode sets vcmr for the loads and the CMFB. Long L keeps it below the switch limit when cold.
-XMPR vcmr vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
+XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
+XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=20.8u l=2u ng=5 as=6.24p ad=6.24p ps=42.2u pd=42.2u   ; 10 uA replica, sinks at 6.5x and 6.9x
 XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNB vnc vnc vss vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
+XMPR vcmr vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=20.6u pd=20.6u   ; vcmr below the switch limit when cold
+XMNP2 vp2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
+XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * CMFB CONTROL
-XMNC cmp ctrl vss vss sg13_lv_nmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
-XMPD cmp cmp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMNC cmp ctrl vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; 20 uA at ctrl = vcmr, long L keeps ctrl below the switch limit
+XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 1:1 mirror puts the cmp pole well above the CM crossover
 
-* Weak path from ctrl to vcmr. It gives the CMFB capacitors a defined charge before the clocks run.
-* At ctrl = vcmr the tail carries 1 uA more than the loads sink, so the outputs start low where every switch conducts.
-XML ctrl vdd vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined
+* charge at power-up without loading ctrl once the clocks run.
+XML ctrl vnc vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * SWITCHED-CAPACITOR CMFB
-XCSP outp ctrl cap_cmim w=5.77u l=5.77u   ; 50 fF sense
-XCSN outn ctrl cap_cmim w=5.77u l=5.77u
-XCRP tp bp cap_cmim w=4.08u l=4.08u   ; 25 fF refresh
-XCRN tn bn cap_cmim w=4.08u l=4.08u
+XCSP outp ctrl cap_cmim w=8.165u l=8.165u   ; 100 fF sense
+XCSN outn ctrl cap_cmim w=8.165u l=8.165u
+XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh, as large as the sense
+XCRN tn bn cap_cmim w=8.165u l=8.165u
+* Charge from the ctrl-side switches lifts the output common mode in the loop, so these are
+* half width (0.5 um), which keeps it within 20 mV of vocm.
 XS1 tp p1 outp vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS2 bp p1 ctrl vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XS2 bp p1 ctrl vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XS3 tn p1 outn vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS4 bn p1 ctrl vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XS4 bn p1 ctrl vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XS5 tp p2 vocm vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS6 bp p2 vcmr vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XS6 bp p2 vcmr vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XS7 tn p2 vocm vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS8 bn p2 vcmr vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XS8 bn p2 vcmr vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 .ends
