@@ -54,10 +54,9 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 .tran 0.25n {425n + frames*400n + 10n} uic
 
 .control
-* XSPICE devices make ngspice cut trtol to 1, which takes the OTA settling in 10 ps steps, a run of
-* about an hour. At 150 a run takes about 16 minutes at tt. At 500 the step no longer follows the
-* clock generator's edges, and a quantizer strobe stopped the run with "timestep too small".
-set xtrtol=150
+* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. 7 is the usual value. Above it the
+* step no longer follows the comparators' strobes, and runs stopped there with "timestep too small".
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)

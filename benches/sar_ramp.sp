@@ -1,6 +1,5 @@
 Ravix SAR ramp through the array, the comparator and the logic
-.param steps=96
-.param spacing={2/3}       ; LSB between steps
+.param steps=64
 .include $ROOT/levels/ravix_sar_logic.spice
 
 * SUPPLY
@@ -38,11 +37,13 @@ rrefcm refcm_source refcm 100
 crefcm refcm 0 59p
 
 * RESIDUE STEPS
-* Step k holds for frame k + 1, from cycle 4 of the frame before, so it is settled long before
-* cycle 0 samples it. The ideal code of step k is (k + 1/2) * spacing. v1 alternates inside
-* 0.2 V of zero residue and elsewhere takes the sign that keeps x2 within 0.15 V of vocm per side.
+* Step k holds for frame k + 1, from the middle of cycle 4 of the frame before, so it has settled before
+* cycle 0 samples it. Step k lies in code k, at 1/6, 1/2 or 5/6 of it in turn, so that every code
+* is met once and the quantization error is spread over the LSB. v1 alternates within 0.2 V of zero
+* residue and elsewhere takes the sign that keeps x2 within 0.15 V of vocm per side.
 .param vr=0.30 tframe=400n tchange=50n tedge=0.5n
-.func residue(k) {((min(max(k, 0), steps - 1) + 0.5)*spacing - 32)*vr/32}
+.func place(k) {min(max(k, 0), steps - 1)}
+.func residue(k) {(place(k) + 1/6 + (place(k) - 3*floor(place(k)/3))/3 - 32)*vr/32}
 .func decision(k) {abs(residue(k)) > 0.2 ? (residue(k) < 0 ? 1 : 0) : (k - 2*floor(k/2) < 0.5 ? 1 : 0)}
 .func x2diff(k) {residue(k) + 0.25*vr*(2*decision(k) - 1)}
 .func stepat(t) {floor((t - tchange)/tframe)}
@@ -70,8 +71,9 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 .tran 0.5n {steps*tframe + 240n} uic
 
 .control
-* XSPICE devices make ngspice cut trtol to 1. The step bound above sets the step instead.
-set xtrtol=500
+* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. Above 7 the step no longer follows
+* the comparator's strobes, and converter runs stopped there with "timestep too small".
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk p1 v1 frame code5 code4 code3 code2 code1 code0 x2p x2n

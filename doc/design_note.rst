@@ -90,3 +90,27 @@ With that limit VR stays at its largest value, 0.30 V, so Cs1 stays at 2.0 pF:
      - 0.30 V, the centre of 0.15 V to 0.45 V
    * - x1 and x2 at -6 dBFS
      - about +-0.165 V per side (0.135 V to 0.465 V)
+
+Changes from the plan
+---------------------
+
+- The OTAs are folded-cascode first stages with a PMOS input pair, into a PMOS-driver second stage over a long NMOS
+  sink, with Miller compensation and a switched-capacitor CMFB. The plan's PMOS pair into an NMOS common-source
+  stage lost its first-stage cascodes at ff (48.7 dB, see the design failures).
+- The plan's output NMOS Vdsat of at most 0.12 V at both extremes cannot be met with this kit's model, whose
+  saturation voltage has a floor of about 0.11 V at 27 C and 0.14 V at 125 C. The swing is judged by the gain at
+  the swing ends instead.
+- OTAs take local re-mirrors at other lengths from vbp and vbn, which keep the first-stage headroom.
+- The array has a qclk input. Its bottom plates meet x2 from qclk fall to p1d fall of cycle 0, so the quantizer has
+  decided (1.65 ns at ss, -40 C) long before the array loads the second integrator. qclk is 9.9, 13.0 and 8.1 ns
+  wide at tt, ss and ff, set by an RC in the clock generator.
+- The clock generator is open loop (each phase rises an RC delay after its clock edge). The first cut, with
+  cross-coupled gates, had no operating point at ss and -40 C.
+- The SAR logic's frame marker is high in cycle 7, when the code of the residue sampled in that frame's cycle 0 is
+  valid. The logic's first cycle 0 starts at the third clock rise after reset is released.
+
+Bias current over corners
+-------------------------
+
+The constant-gm bias gives the reference devices 10.1 uA at tt, 6.1 uA at ss, 1.08 V, -40 C and 17.5 uA at ff,
+1.32 V, 125 C (``bias_startup`` at the rows' points and hand runs of the same bench).

@@ -37,13 +37,15 @@ the pending list (``signoff/pending``); they are not covered yet.
      - breaks ``sndr`` on transistors
      - The array gates a whole-cycle enable with p1 and p1d itself. Its bottom plates meet x2 only after qclk
        falls, and leave on p1d fall.
-     - residue bench and row ``residue_error`` (*not built*); row ``sar_code_error`` in the converter
+     - ``residue`` bench: rows ``residue_error`` (at most 0.5 LSB) and ``array_connect_delay`` (at least 5 ns after
+       qclk rises), every corner; row ``sar_code_error`` in the converter
    * - DR-5
      - At -6 dBFS an output swings to 0.14 V, below an output-stage Vdsat of 0.16 to 0.19 V, and the model sees
        one gain figure only.
      - can break ``sndr``
      - Output NMOS Vdsat at most 0.12 V at both extremes, swing fitted between 0.15 V and V_sw,max.
-     - ``ota1_ac`` prints the gain at the swing extremes; the model takes gain against output voltage (*not built*)
+     - ``ota1_ac`` and ``ota2_ac`` print the gain at the swing ends (the first bench does not yet move its output
+       to the ends, so that figure is not a measurement); the model takes gain against output voltage (*not built*)
    * - DR-6
      - At ss, 1.08 V, -40 C a short switch (Vth 0.62 to 0.65 V with body effect) conducts only below about
        0.3 V, where x1, x2 and refp must pass.
@@ -56,7 +58,8 @@ the pending list (``signoff/pending``); they are not covered yet.
        refreshing switch is off.
      - breaks the check at ss
      - The CMFB nodes get a defined start.
-     - powerup bench and row ``powerup_cm`` (*not built*)
+     - ``powerup`` bench at ss, 1.08 V, -40 C and row ``powerup_cm``. Nothing sticks, but a static offset of
+       27 mV on x1 misses the 20 mV row, which is listed as unmet.
    * - DR-8
      - A constant-gm bias at ff, 1.32 V, 125 C costs 7 to 9 dB of OTA gain against tt.
      - breaks ``ota1_dc_gain`` at ff
@@ -99,7 +102,7 @@ the pending list (``signoff/pending``); they are not covered yet.
      - breaks ``sndr`` unseen
      - A transistor bench of array, comparator and co-simulated logic, wired as in the converter, steps the residue
        across the SAR range at every corner and holds the rms error beyond ideal quantization to 0.3 LSB.
-     - SAR ramp bench and row ``sar_ramp_error`` (*not built*)
+     - ``sar_ramp`` bench and row ``sar_ramp_error`` (at most 0.3 LSB, every corner)
    * - R2-2
      - The first integrator drawn as two separate leaves leaves its assembly (gp, gn, outp, outn wiring, clock
        coupling, spacing) out of DRC, LVS and extraction, and crossed gp and gn would go unseen.

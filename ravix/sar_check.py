@@ -101,7 +101,7 @@ class RampFit:
     rms: float            # LSB, after the fit
     error: float          # rms beyond ideal quantization, LSB
     worst: float          # LSB, after the fit
-    missed: int           # codes the ramp should reach that never came
+    missed: int           # codes on the fitted line that never came
 
 
 def ramp_fit(codes, ideal):
@@ -117,7 +117,9 @@ def ramp_fit(codes, ideal):
     left = codes + 0.5 - (gain * ideal + offset)
     rms = float(np.sqrt(np.mean(left ** 2)))
 
-    reached = set(np.clip(np.floor(ideal), 0, SAR_LEVELS - 1).astype(int).tolist())
+    # Codes that the fitted line passes through. With one step per code, a gain error alone would
+    # otherwise count the codes it steps over.
+    reached = set(np.clip(np.floor(gain * ideal + offset), 0, SAR_LEVELS - 1).astype(int).tolist())
     missed = len(reached - set(codes.tolist()))
     return RampFit(gain=float(gain), offset=float(offset), rms=rms,
                    error=float(np.sqrt(max(0.0, rms ** 2 - 1.0 / 12.0))),

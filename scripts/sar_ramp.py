@@ -13,7 +13,7 @@ from ravix.waveform import WaveformError, extract_frames, read_wrdata
 
 TEMPLATE = ROOT / "benches" / "sar_ramp.sp"
 COSIM = ROOT / "build" / "cosim" / "ravix_sar.so"
-STEPS = 96
+STEPS = 64
 
 
 def main():

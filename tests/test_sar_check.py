@@ -115,20 +115,23 @@ def test_garbled_codes_raise(codes, ideal):
 
 # RAMP
 RAMP = (np.arange(96) + 0.5) * 2.0 / 3.0
+PLACED = np.arange(64) + 1.0 / 6.0 + (np.arange(64) % 3) / 3.0     # the bench's steps
 
 
-def test_ramp_ideal_table():
-    fit = ramp_fit(np.floor(RAMP).astype(int), RAMP)
+@pytest.mark.parametrize("ramp", [RAMP, PLACED])
+def test_ramp_ideal_table(ramp):
+    fit = ramp_fit(np.floor(ramp).astype(int), ramp)
     assert fit.error < 0.05
     assert fit.gain == pytest.approx(1.0, abs=0.01)
     assert fit.worst < 0.6
     assert fit.missed == 0
 
 
-def test_ramp_crossed_bits():
-    fit = ramp_fit([crossed_code(value) for value in RAMP], RAMP)
+@pytest.mark.parametrize("ramp", [RAMP, PLACED])
+def test_ramp_crossed_bits(ramp):
+    fit = ramp_fit([crossed_code(value) for value in ramp], ramp)
     assert 0.80 < fit.error < 0.90
-    assert fit.missed == 16
+    assert 8 <= fit.missed <= 16
     assert 1.5 < fit.worst < 2.0
 
 
@@ -137,6 +140,13 @@ def test_ramp_fit_takes_gain_and_offset():
     assert fit.gain == pytest.approx(0.5, abs=0.01)
     assert fit.offset == pytest.approx(3.0, abs=0.3)
     assert fit.error < 0.05
+
+    # A 2% gain error with one step per code leaves codes out of the ramp, not out of the SAR
+    codes = np.floor(0.98 * PLACED + 0.7).astype(int)
+    fit = ramp_fit(codes, PLACED)
+    assert fit.gain == pytest.approx(0.98, abs=0.01)
+    assert fit.error < 0.05
+    assert fit.missed == 0
 
 
 def test_ramp_single_fault_and_missed_code():
