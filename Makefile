@@ -2,7 +2,7 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/ravix.toml
-BENCHES := switches ota1_ac ota2_ac int1_step bias_startup converter
+BENCHES := switches ota1_ac ota2_ac int1_step bias_startup residue powerup clkgen quantizer sarcomp sar_ramp
 
 .PHONY: all build test converter signoff $(BENCHES) clean
 

@@ -90,12 +90,8 @@ def _expand(path, root, first, out):
             out.append(line)
 
 
-def _defines_stdcells(*paths):
-    for path in paths:
-        text = Path(path).read_text(errors="replace")
-        if "sg13g2_stdcell" in text or re.search(r"^\s*\.subckt\s+sg13g2_", text, re.I | re.M):
-            return True
-    return False
+def _includes(path, target):
+    return target in Path(path).read_text(errors="replace")
 
 
 def build_deck(template, settings, params=(), root=ROOT, extra=()):
@@ -108,9 +104,11 @@ def build_deck(template, settings, params=(), root=ROOT, extra=()):
 
     lines = [title, f".include {settings.header}", f".include {settings.netlist}"]
 
-    # A header that already brings the kit's cells must not get a second copy
-    if not _defines_stdcells(settings.header, settings.netlist):
-        lines.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / STDCELLS}")
+    # The kit's cells come after the netlist. ngspice keeps the first definition of a subcircuit, so
+    # any cell that sign-off supplies wins, and only the missing ones are taken from the kit.
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    if not (_includes(settings.header, str(stdcells)) or _includes(settings.netlist, str(stdcells))):
+        lines.append(f".include {stdcells}")
 
     body = []
     _expand(template, root, True, body)

@@ -117,8 +117,8 @@ def ramp_fit(codes, ideal):
     left = codes + 0.5 - (gain * ideal + offset)
     rms = float(np.sqrt(np.mean(left ** 2)))
 
-    # Codes that the fitted line passes through. With one step per code, a gain error alone would
-    # otherwise count the codes it steps over.
+    # Codes that the fitted line gives at the ramp's steps. With one step per code, a gain error alone
+    # would otherwise count the codes it steps over.
     reached = set(np.clip(np.floor(gain * ideal + offset), 0, SAR_LEVELS - 1).astype(int).tolist())
     missed = len(reached - set(codes.tolist()))
     return RampFit(gain=float(gain), offset=float(offset), rms=rms,

@@ -51,14 +51,20 @@ def test_deck_order_and_substitution(project):
     assert sum(line.strip() == ".end" for line in lines) == 1
 
 
-def test_kit_cells_added_once(project):
+def test_kit_cells_follow_netlist(project, monkeypatch):
     root, template, environ = project
+    monkeypatch.setenv("PDK_ROOT", "/kit")
     settings = settings_from_environment(environ)
-    assert sum("stdcell" in line for line in build_deck(template, settings, root=root).splitlines()) == 0
+    kit = "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-    header = settings.header
-    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
-    assert sum("sg13g2_stdcell.spice" in line for line in build_deck(template, settings, root=root).splitlines()) == 1
+    # A netlist with some of the kit's cells still gets the library, after it
+    settings.netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    lines = build_deck(template, settings, root=root).splitlines()
+    assert lines[3] == f".include {kit}"
+
+    # A header that includes the library already gets no second copy
+    settings.header.write_text(f".lib models.lib mos_tt\n.include {kit}\n")
+    assert not any(kit in line for line in build_deck(template, settings, root=root).splitlines())
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])

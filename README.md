@@ -16,16 +16,17 @@ The design targets 66 dB SNDR at -6 dBFS from 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Figures from `signoff run signoff/ravix.toml` on 2026-12-20 (whole run, schematic with estimated wire loads;
-no block is drawn yet) and, for the converter at 0 FS, from `signoff sim signoff/ravix.toml converter --corner tt
---at vin_fs=0.0` on the same day. The worst corner is named. Rows that the specification judges on an extracted
+Figures from the CI run of `signoff run signoff/ravix.toml` on 2026-12-20 (schematic with estimated wire loads;
+no block is drawn yet). The worst corner and level are named. Rows that the specification judges on an extracted
 layout or on the model are not met until those exist, and stand in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| DC error, converter on transistors (0 FS) | at most 1 %FS | 0.020 %FS | tt | schematic |
-| Total power during conversion (0 FS) | at most 3.5 mW | 1.43 mW | tt | schematic |
-| SAR code against its sampled residue (0 FS) | at most 2 LSB | 0.35 LSB | tt | schematic |
+| DC error, converter on transistors, typical | at most 1 %FS | 0.078 %FS | tt, -0.5 FS | schematic |
+| DC error, converter on transistors, every corner | at most 1 %FS | 0.88 %FS | ff, 1.32 V, 125 C, -0.5 FS | schematic |
+| DC error, stretch | at most 0.5 %FS | 0.88 %FS (missed) | ff, 1.32 V, 125 C, -0.5 FS | schematic |
+| Total power during conversion | at most 3.5 mW | 1.43 mW | tt | schematic |
+| SAR code against its sampled residue | at most 2 LSB | 0.81 LSB | ff, 1.32 V, 125 C, +0.5 FS | schematic |
 | First OTA DC gain | at least 60 dB | 65.7 dB | ff, 1.32 V, 125 C | schematic (extracted required) |
 | First-integrator loop phase margin | at least 55 deg | 73.9 deg | ff, 1.32 V, 125 C | schematic (extracted required) |
 | First-integrator settling at 20 ns | at most 0.1 % | 0.034 % | ss, 1.08 V, -40 C | schematic (extracted required) |
@@ -35,12 +36,16 @@ layout or on the model are not met until those exist, and stand in `signoff/pend
 | Bias start-up after a 1 us ramp, 1.08 V, -40 C | at most 2 us | 0.67 us | ss | schematic |
 | Switch on-resistance against settling budget | at most 1 | 0.61 | ss, 1.08 V, -40 C | schematic |
 | Residue sampled by the array | at most 0.5 LSB | 0.13 LSB | ss, 1.08 V, -40 C | schematic |
+| Array connection after qclk rise | at least 5 ns | 8.3 ns | ff, 1.32 V, 125 C | schematic |
+| Quantizer input kick at the strobe | at most 1 mV | 13.3 mV (missed) | tt | schematic |
 | Output common modes after a supply ramp | at most 20 mV | 27.4 mV (missed) | ss, 1.08 V, -40 C | schematic |
+| SAR ramp error beyond quantization | at most 0.3 LSB | 0.029 LSB at tt by hand; timed out in sign-off | tt | schematic |
 | SNDR at -6 dBFS, mismatch, peak SNDR, ideal 8-bit SNR | see specification | not built | | model |
 | SAR logic bench, reset test, routed slack | see specification | not built | | RTL, routed netlist |
 
-The converter run at one corner and level cost 12.4 core-minutes on this machine, against a budget of 10, while
-three other simulations shared it.
+A converter run at one corner and level cost 12.5 to 13.6 core-minutes in that CI run, with eight simulations
+sharing the machine's eight cores, against a budget of 10. The whole CI run took 38 minutes, 20 of them waiting
+for the SAR ramp bench.
 
 ## Commands
 
