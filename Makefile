@@ -8,7 +8,7 @@ BENCHES := switches ota1_ac ota2_ac int1_step bias_startup residue powerup clkge
 
 all: build
 
-include mk/cosim.mk
+include $(sort $(wildcard mk/*.mk))
 
 build: cosim
 
