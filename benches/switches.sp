@@ -63,7 +63,7 @@ let tau_cdac_sample = r047/4 * 0.16p + r025/4 * 0.4p
 let tau_cdac_lsb = r047/0.5 * 5f + r025/4 * 0.4p
 let tau_cdac_convert = r040/4 * 0.16p
 let tau_cdac_gamma = r040/2 * 80f
-let tau_cmfb = (r047/1 + r040/1) * 50f
+let tau_cmfb = (r047/2 + r040/0.4) * 100f
 let ratio_sc1_sample = tau_sc1_sample / 2.2n
 let ratio_sc1_integrate = tau_sc1_integrate / 1n
 let ratio_sc2_sample = tau_sc2_sample / 2.2n

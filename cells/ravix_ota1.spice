@@ -1,17 +1,17 @@
 .subckt ravix_ota1 vdd vss inp inn outp outn vocm vbn vbp p1 p2
 
 * FOLDED-CASCODE INPUT STAGE
-XMT tail vp2 vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u   ; 160 uA, L = 2 um for output resistance
+XMT tail vp2 vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=28.8p ad=28.8p ps=192.6u pd=192.6u   ; 160 uA, wide to stay saturated at 1.08 V and 125 C
 XM1 fp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=40 as=48p ad=48p ps=320.6u pd=320.6u   ; near weak inversion for gm/Id
 XM2 fn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=40 as=48p ad=48p ps=320.6u pd=320.6u
 XM3 fp vn2 vss vss sg13_lv_nmos w=136u l=2u ng=34 as=40.8p ad=40.8p ps=272.6u pd=272.6u   ; 130 uA, wide for Vdsat at ff
 XM4 fn vn2 vss vss sg13_lv_nmos w=136u l=2u ng=34 as=40.8p ad=40.8p ps=272.6u pd=272.6u
 XM3C xp vnc fp vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u
 XM4C xn vnc fn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u
-XMTP xp vbp vdd vdd sg13_lv_pmos w=13u l=1u ng=3 as=3.9p ad=3.9p ps=26.6u pd=26.6u   ; 32 uA, sets ctrl near vcmr and so the output CM near vocm
-XMTN xn vbp vdd vdd sg13_lv_pmos w=13u l=1u ng=3 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XMSP xp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; CMFB share, the rest of the fold current
-XMSN xn cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMTP xp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA fixed part of the fold load
+XMTN xn vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMSP xp cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; 40 uA CMFB share, twice the MNC current
+XMSN xn cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * OUTPUT STAGE
 XM5 outp xp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30 as=36p ad=36p ps=240.6u pd=240.6u
@@ -35,12 +35,13 @@ XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
 XMPR vcmr vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; vcmr below the switch limit when cold
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; MNC's size, so vcmr sits below the switch limit when cold
 XMNP2 vp2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
-XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
-XMNC cmp ctrl vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; long L keeps ctrl below the switch limit
+XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
+XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined
@@ -50,15 +51,18 @@ XML ctrl vnc vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=
 * SWITCHED-CAPACITOR CMFB
 XCSP outp ctrl cap_cmim w=8.165u l=8.165u   ; 100 fF sense
 XCSN outn ctrl cap_cmim w=8.165u l=8.165u
-XCRP tp bp cap_cmim w=5.774u l=5.774u   ; 50 fF refresh
-XCRN tn bn cap_cmim w=5.774u l=5.774u
-XS1 tp p1 outp vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS2 bp p1 ctrl vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS3 tn p1 outn vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS4 bn p1 ctrl vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS5 tp p2 vocm vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS6 bp p2 vcmr vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS7 tn p2 vocm vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS8 bn p2 vcmr vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh, as large as the sense
+XCRN tn bn cap_cmim w=8.165u l=8.165u
+* Charge that the ctrl-side switches leave on ctrl moves the output common mode by q/2Cs, so they are
+* narrow and XDC takes their channel charge back when p2 rises.
+XS1 tp p1 outp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS2 bp p1 ctrl vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS3 tn p1 outn vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS4 bn p1 ctrl vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS5 tp p2 vocm vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS6 bp p2 vcmr vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS7 tn p2 vocm vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS8 bn p2 vcmr vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XDC ctrl p2 ctrl vss sg13_lv_nmos w=0.8u l=0.5u as=0.24p ad=0.24p ps=2.2u pd=2.2u   ; dummy as wide as both p1 switches on ctrl
 
 .ends

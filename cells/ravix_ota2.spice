@@ -1,7 +1,7 @@
 .subckt ravix_ota2 vdd vss inp inn outp outn vocm vbn vbp p1 p2
 
 * FOLDED-CASCODE INPUT STAGE
-XMT tail vp2 vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u   ; 80 uA, L = 2 um for output resistance
+XMT tail vp2 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 as=14.4p ad=14.4p ps=96.6u pd=96.6u   ; 80 uA, wide to stay saturated at 1.08 V and 125 C
 XM1 fp inp tail tail sg13_lv_pmos w=80u l=0.5u ng=20 as=24p ad=24p ps=160.6u pd=160.6u   ; near weak inversion for gm/Id
 XM2 fn inn tail tail sg13_lv_pmos w=80u l=0.5u ng=20 as=24p ad=24p ps=160.6u pd=160.6u
 XM3 fp vn2 vss vss sg13_lv_nmos w=135u l=2u ng=34 as=40.5p ad=40.5p ps=270.6u pd=270.6u   ; 65 uA, wide for Vdsat at ff
@@ -10,8 +10,8 @@ XM3C xp vnc fp vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
 XM4C xn vnc fn vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
 XMTP xp vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 5 uA fixed part of the fold load
 XMTN xn vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMSP xp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA CMFB share, large so the output CM holds within 10 mV over corners
-XMSN xn cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMSP xp cmp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 20 uA CMFB share, short L keeps the cmp pole far above the CM crossover
+XMSN xn cmp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * OUTPUT STAGE
 XM5 outp xp vdd vdd sg13_lv_pmos w=45u l=0.5u ng=11 as=13.5p ad=13.5p ps=90.6u pd=90.6u   ; short L keeps the output pole above the cycle-0 crossover
@@ -32,32 +32,35 @@ XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
 XMPR vcmr vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=20.6u pd=20.6u   ; vcmr below the switch limit when cold
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; half of MNC, so MNC carries 20 uA at ctrl = vcmr
 XMNP2 vp2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
-XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
-XMNC cmp ctrl vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; 20 uA at ctrl = vcmr, long L keeps ctrl below the switch limit
-XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 1:1 mirror puts the cmp pole well above the CM crossover
+XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
+XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's
+XMPD cmp cmp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 1:1 mirror
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined
 * charge at power-up without loading ctrl once the clocks run.
 XML ctrl vnc vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * SWITCHED-CAPACITOR CMFB
+* The refresh caps meet x2 in p2 and charge to vocm - vcmr in p1, so nothing switches onto x2 while the
+* quantizer decides at p1 rise. Charge that the ctrl-side switches leave on ctrl moves the output common
+* mode by q/2Cs, so they are narrow and XDC takes their channel charge back when p1 rises.
 XCSP outp ctrl cap_cmim w=8.165u l=8.165u   ; 100 fF sense
 XCSN outn ctrl cap_cmim w=8.165u l=8.165u
 XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh, as large as the sense
 XCRN tn bn cap_cmim w=8.165u l=8.165u
-* Charge from the ctrl-side switches lifts the output common mode in the loop, so these are
-* half width (0.5 um), which keeps it within 20 mV of vocm.
-XS1 tp p1 outp vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS2 bp p1 ctrl vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XS3 tn p1 outn vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS4 bn p1 ctrl vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XS5 tp p2 vocm vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS6 bp p2 vcmr vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XS7 tn p2 vocm vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XS8 bn p2 vcmr vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XS1 tp p2 outp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS2 bp p2 ctrl vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS3 tn p2 outn vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS4 bn p2 ctrl vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS5 tp p1 vocm vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS6 bp p1 vcmr vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XS7 tn p1 vocm vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XS8 bn p1 vcmr vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XDC ctrl p1 ctrl vss sg13_lv_nmos w=0.8u l=0.5u as=0.24p ad=0.24p ps=2.2u pd=2.2u   ; dummy as wide as both p2 switches on ctrl
 
 .ends
