@@ -1,6 +1,5 @@
 OTA1 open-loop gain, integration-phase loop margin and CMFB margin
 .param vdd=1.2
-.param vt=0
 .param ph1=0
 
 * SUPPLY, BIAS AND LEVELS
@@ -36,10 +35,12 @@ vinn vinn 0 0.25
 * Voltage injection at the gates, where the source side (summing node) is far below the gate impedance.
 xota vdd 0 ip in outp outn vocm vbn vbp p1 p2 ravix_ota1
 xsc vdd 0 vinp vinn refp refn vicm v1 v1b p1 p1d p2 p2d gp gn outp outn ravix_sc1
-xwgp gp 0 cparasitic c=30f
-xwgn gn 0 cparasitic c=30f
-xwop outp 0 cparasitic c=40f
-xwon outn 0 cparasitic c=40f
+* WIRING BETWEEN THE LEAVES
+* What the extraction of ravix_int1 holds on these nets beyond its two leaves (layout note)
+xwgp gp 0 cparasitic c=5f
+xwgn gn 0 cparasitic c=7f
+xwop outp 0 cparasitic c=4.4f
+xwon outn 0 cparasitic c=9.4f
 vjp ip gp dc 0 ac 0.5
 vjn in gn dc 0 ac 0.5 180
 
@@ -54,9 +55,10 @@ lc2n g2nd g2n 1e12
 
 * DC OPERATING POINT
 * Differential DC feedback through 1e12 H sets the summing nodes; it is open in the AC run.
-* vt offsets the outputs for the gain at the swing ends.
-efp fp 0 vol='0.25 + 0.5*({vt} - v(outp) + v(outn))'
-efn fn 0 vol='0.25 - 0.5*({vt} - v(outp) + v(outn))'
+* vt offsets the differential output for the gain across the swing.
+vvt vt 0 0
+efp fp 0 vol='0.25 + 0.5*(v(vt) - v(outp) + v(outn))'
+efn fn 0 vol='0.25 - 0.5*(v(vt) - v(outp) + v(outn))'
 lfp fp gp 1e12
 lfn fn gn 1e12
 * SC CMFB REFRESH
@@ -81,65 +83,12 @@ cbrk xota.cmp 0 1e-18
 .control
 set noaskquit
 op
-let vmargin_mt = abs(@n.xota.xmt.nsg13_lv_pmos[vds]) - @n.xota.xmt.nsg13_lv_pmos[vdss]
-let vmargin_m1 = abs(@n.xota.xm1.nsg13_lv_pmos[vds]) - @n.xota.xm1.nsg13_lv_pmos[vdss]
-let vmargin_m2 = abs(@n.xota.xm2.nsg13_lv_pmos[vds]) - @n.xota.xm2.nsg13_lv_pmos[vdss]
-let vmargin_m3 = abs(@n.xota.xm3.nsg13_lv_nmos[vds]) - @n.xota.xm3.nsg13_lv_nmos[vdss]
-let vmargin_m4 = abs(@n.xota.xm4.nsg13_lv_nmos[vds]) - @n.xota.xm4.nsg13_lv_nmos[vdss]
-let vmargin_m3c = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
-let vmargin_m4c = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
-let vmargin_mtp = abs(@n.xota.xmtp.nsg13_lv_pmos[vds]) - @n.xota.xmtp.nsg13_lv_pmos[vdss]
-let vmargin_mtn = abs(@n.xota.xmtn.nsg13_lv_pmos[vds]) - @n.xota.xmtn.nsg13_lv_pmos[vdss]
-let vmargin_msp = abs(@n.xota.xmsp.nsg13_lv_pmos[vds]) - @n.xota.xmsp.nsg13_lv_pmos[vdss]
-let vmargin_msn = abs(@n.xota.xmsn.nsg13_lv_pmos[vds]) - @n.xota.xmsn.nsg13_lv_pmos[vdss]
-let vmargin_m5 = abs(@n.xota.xm5.nsg13_lv_pmos[vds]) - @n.xota.xm5.nsg13_lv_pmos[vdss]
-let vmargin_m6 = abs(@n.xota.xm6.nsg13_lv_pmos[vds]) - @n.xota.xm6.nsg13_lv_pmos[vdss]
-let vmargin_m7 = abs(@n.xota.xm7.nsg13_lv_nmos[vds]) - @n.xota.xm7.nsg13_lv_nmos[vdss]
-let vmargin_m8 = abs(@n.xota.xm8.nsg13_lv_nmos[vds]) - @n.xota.xm8.nsg13_lv_nmos[vdss]
-let vmargin_mnc = abs(@n.xota.xmnc.nsg13_lv_nmos[vds]) - @n.xota.xmnc.nsg13_lv_nmos[vdss]
-let vmargin_mpd = abs(@n.xota.xmpd.nsg13_lv_pmos[vds]) - @n.xota.xmpd.nsg13_lv_pmos[vdss]
-let vmargin_mnr = abs(@n.xota.xmnr.nsg13_lv_nmos[vds]) - @n.xota.xmnr.nsg13_lv_nmos[vdss]
-let vmargin_mpr = abs(@n.xota.xmpr.nsg13_lv_pmos[vds]) - @n.xota.xmpr.nsg13_lv_pmos[vdss]
-let vmargin_mnb = abs(@n.xota.xmnb.nsg13_lv_nmos[vds]) - @n.xota.xmnb.nsg13_lv_nmos[vdss]
-let vmargin_mpb = abs(@n.xota.xmpb.nsg13_lv_pmos[vds]) - @n.xota.xmpb.nsg13_lv_pmos[vdss]
-let vmargin_mnb2 = abs(@n.xota.xmnb2.nsg13_lv_nmos[vds]) - @n.xota.xmnb2.nsg13_lv_nmos[vdss]
-let vmargin_mpb2 = abs(@n.xota.xmpb2.nsg13_lv_pmos[vds]) - @n.xota.xmpb2.nsg13_lv_pmos[vdss]
-let vmargin_all = vector(23)
-let vmargin_all[0] = vmargin_mt
-let vmargin_all[1] = vmargin_m1
-let vmargin_all[2] = vmargin_m2
-let vmargin_all[3] = vmargin_m3
-let vmargin_all[4] = vmargin_m4
-let vmargin_all[5] = vmargin_m3c
-let vmargin_all[6] = vmargin_m4c
-let vmargin_all[7] = vmargin_mtp
-let vmargin_all[8] = vmargin_mtn
-let vmargin_all[9] = vmargin_msp
-let vmargin_all[10] = vmargin_msn
-let vmargin_all[11] = vmargin_m5
-let vmargin_all[12] = vmargin_m6
-let vmargin_all[13] = vmargin_m7
-let vmargin_all[14] = vmargin_m8
-let vmargin_all[15] = vmargin_mnc
-let vmargin_all[16] = vmargin_mpd
-let vmargin_all[17] = vmargin_mnr
-let vmargin_all[18] = vmargin_mpr
-let vmargin_all[19] = vmargin_mnb
-let vmargin_all[20] = vmargin_mpb
-let vmargin_all[21] = vmargin_mnb2
-let vmargin_all[22] = vmargin_mpb2
-let vmargin_min = vecmin(vmargin_all)
-print vmargin_mt vmargin_m1 vmargin_m2 vmargin_m3 vmargin_m4 vmargin_m3c vmargin_m4c vmargin_mtp
-print vmargin_mtn vmargin_msp vmargin_msn vmargin_m5 vmargin_m6 vmargin_m7 vmargin_m8 vmargin_mnc
-print vmargin_mpd vmargin_mnr vmargin_mpr vmargin_mnb vmargin_mpb vmargin_mnb2 vmargin_mpb2
-print vmargin_min
 let idd_ua = -i(vdd)*1e6
 let vctrl = v(xota.ctrl)
 let vxp = v(xota.xp)
-let vfp = v(xota.fp)
 let voutcm = (v(outp)+v(outn))/2
 let vcmr = v(xota.vcmr)
-print idd_ua vctrl vcmr vxp vfp voutcm
+print idd_ua vctrl vcmr vxp voutcm
 
 * DIFFERENTIAL LOOP
 ac dec 40 10 10g
@@ -210,21 +159,93 @@ if fcm1 > $cmf2
 end
 print cm_pm_p2_deg cm_pm_p1_deg cm_pm_deg cm_ugf_mhz
 
-* GAIN AT THE SWING ENDS
 alter cbrk capacitance=1e-18
 alter icm acmag=0
 alter vjp acmag=0.5
 alter vjn acmag=0.5
 alterparam ph1=0
-alterparam vt=-0.3
 reset
+* GAIN ACROSS THE SWING
+* Differential output offsets of up to 0.38 V, the -3 dBFS swing of x1 (0.19 V per side)
+set gainfloor = 999
+alter vvt dc=-0.38
 ac dec 10 10 100
-let gl = db((v(outp)-v(outn))/(v(ip)-v(in)))
-meas ac gain_low_db find gl at=10
-alterparam vt=0.3
-reset
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m380_db find g at=10
+if gain_vod_m380_db < $gainfloor
+  set gainfloor = "$&gain_vod_m380_db"
+end
+alter vvt dc=-0.304
 ac dec 10 10 100
-let gh = db((v(outp)-v(outn))/(v(ip)-v(in)))
-meas ac gain_high_db find gh at=10
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m304_db find g at=10
+if gain_vod_m304_db < $gainfloor
+  set gainfloor = "$&gain_vod_m304_db"
+end
+alter vvt dc=-0.228
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m228_db find g at=10
+if gain_vod_m228_db < $gainfloor
+  set gainfloor = "$&gain_vod_m228_db"
+end
+alter vvt dc=-0.152
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m152_db find g at=10
+if gain_vod_m152_db < $gainfloor
+  set gainfloor = "$&gain_vod_m152_db"
+end
+alter vvt dc=-0.076
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m076_db find g at=10
+if gain_vod_m076_db < $gainfloor
+  set gainfloor = "$&gain_vod_m076_db"
+end
+alter vvt dc=0
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p000_db find g at=10
+if gain_vod_p000_db < $gainfloor
+  set gainfloor = "$&gain_vod_p000_db"
+end
+alter vvt dc=0.076
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p076_db find g at=10
+if gain_vod_p076_db < $gainfloor
+  set gainfloor = "$&gain_vod_p076_db"
+end
+alter vvt dc=0.152
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p152_db find g at=10
+if gain_vod_p152_db < $gainfloor
+  set gainfloor = "$&gain_vod_p152_db"
+end
+alter vvt dc=0.228
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p228_db find g at=10
+if gain_vod_p228_db < $gainfloor
+  set gainfloor = "$&gain_vod_p228_db"
+end
+alter vvt dc=0.304
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p304_db find g at=10
+if gain_vod_p304_db < $gainfloor
+  set gainfloor = "$&gain_vod_p304_db"
+end
+alter vvt dc=0.38
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p380_db find g at=10
+if gain_vod_p380_db < $gainfloor
+  set gainfloor = "$&gain_vod_p380_db"
+end
+let gain_swing_min_db = $gainfloor
+print gain_swing_min_db
 .endc
 .end

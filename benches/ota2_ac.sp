@@ -1,6 +1,5 @@
 OTA2 gain, loop margin in the integration and cycle-0 phases, and CMFB margin
 .param vdd=1.2
-.param vt=0
 .param ph1=0
 .param cyc0=0
 .param cr=100f
@@ -50,22 +49,26 @@ vjp ip gp dc 0 ac 0.5
 vjn in gn dc 0 ac 0.5 180
 
 * NEXT STAGE
-* Quantizer input and wiring always. In cycle 0 the CDAC bottom plates (64 units of 5 fF per side,
-* top plates at refcm) hang on x2 behind their sampling switches, about 300 ohm in parallel.
+* The quantizer and wiring always. cyc0 = 1 raises en0, so in the sampling phase the SAR array hangs on
+* x2 in its cycle-0 state: bottom plates through their switches, top plates at refcm, code zero.
 xq vdd 0 outp outn p1 qp qn ravix_quantizer
 xwxp outp 0 cparasitic c=30f
 xwxn outn 0 cparasitic c=30f
-ccdp outp cdp {cyc0*0.4p+1e-18}
-ccdn outn cdn {cyc0*0.4p+1e-18}
-rcdp cdp refcm_ac 300
-rcdn cdn refcm_ac 300
-vcdac refcm_ac 0 0.25
+ven0 en0s 0 {cyc0*vdd}
+ren0 en0s en0 100
+vlo lo 0 0
+xcdac vdd 0 outp outn refp refn vicm v1 v1b p1 p1d en0 lo lo lo lo lo lo topp topn lo ravix_cdac
+* The top plates float outside the sampling state, which leaves the operating point undefined; 1 Gohm to
+* refcm stands for the leakage that holds them in the converter.
+rtopp topp vicm 1g
+rtopn topn vicm 1g
 
 * DC OPERATING POINT
 * Differential DC feedback through 1e12 H sets the summing nodes; it is open in the AC run.
-* vt offsets the outputs for the gain at the swing ends.
-efp fp 0 vol='0.25 + 0.5*({vt} - v(outp) + v(outn))'
-efn fn 0 vol='0.25 - 0.5*({vt} - v(outp) + v(outn))'
+* vt offsets the differential output for the gain across the swing.
+vvt vt 0 0
+efp fp 0 vol='0.25 + 0.5*(v(vt) - v(outp) + v(outn))'
+efn fn 0 vol='0.25 - 0.5*(v(vt) - v(outp) + v(outn))'
 lfp fp gp 1e12
 lfn fn gn 1e12
 
@@ -90,40 +93,11 @@ cbrk xota.cmp 0 1e-18
 .control
 set noaskquit
 op
-let vmargin_all = vector(23)
-let vmargin_all[0] = abs(@n.xota.xmt.nsg13_lv_pmos[vds]) - @n.xota.xmt.nsg13_lv_pmos[vdss]
-let vmargin_all[1] = abs(@n.xota.xm1.nsg13_lv_pmos[vds]) - @n.xota.xm1.nsg13_lv_pmos[vdss]
-let vmargin_all[2] = abs(@n.xota.xm2.nsg13_lv_pmos[vds]) - @n.xota.xm2.nsg13_lv_pmos[vdss]
-let vmargin_all[3] = abs(@n.xota.xm3.nsg13_lv_nmos[vds]) - @n.xota.xm3.nsg13_lv_nmos[vdss]
-let vmargin_all[4] = abs(@n.xota.xm4.nsg13_lv_nmos[vds]) - @n.xota.xm4.nsg13_lv_nmos[vdss]
-let vmargin_all[5] = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
-let vmargin_all[6] = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
-let vmargin_all[7] = abs(@n.xota.xmtp.nsg13_lv_pmos[vds]) - @n.xota.xmtp.nsg13_lv_pmos[vdss]
-let vmargin_all[8] = abs(@n.xota.xmtn.nsg13_lv_pmos[vds]) - @n.xota.xmtn.nsg13_lv_pmos[vdss]
-let vmargin_all[9] = abs(@n.xota.xmsp.nsg13_lv_pmos[vds]) - @n.xota.xmsp.nsg13_lv_pmos[vdss]
-let vmargin_all[10] = abs(@n.xota.xmsn.nsg13_lv_pmos[vds]) - @n.xota.xmsn.nsg13_lv_pmos[vdss]
-let vmargin_all[11] = abs(@n.xota.xm5.nsg13_lv_pmos[vds]) - @n.xota.xm5.nsg13_lv_pmos[vdss]
-let vmargin_all[12] = abs(@n.xota.xm6.nsg13_lv_pmos[vds]) - @n.xota.xm6.nsg13_lv_pmos[vdss]
-let vmargin_all[13] = abs(@n.xota.xm7.nsg13_lv_nmos[vds]) - @n.xota.xm7.nsg13_lv_nmos[vdss]
-let vmargin_all[14] = abs(@n.xota.xm8.nsg13_lv_nmos[vds]) - @n.xota.xm8.nsg13_lv_nmos[vdss]
-let vmargin_all[15] = abs(@n.xota.xmnc.nsg13_lv_nmos[vds]) - @n.xota.xmnc.nsg13_lv_nmos[vdss]
-let vmargin_all[16] = abs(@n.xota.xmpd.nsg13_lv_pmos[vds]) - @n.xota.xmpd.nsg13_lv_pmos[vdss]
-let vmargin_all[17] = abs(@n.xota.xmnr.nsg13_lv_nmos[vds]) - @n.xota.xmnr.nsg13_lv_nmos[vdss]
-let vmargin_all[18] = abs(@n.xota.xmpr.nsg13_lv_pmos[vds]) - @n.xota.xmpr.nsg13_lv_pmos[vdss]
-let vmargin_all[19] = abs(@n.xota.xmnb.nsg13_lv_nmos[vds]) - @n.xota.xmnb.nsg13_lv_nmos[vdss]
-let vmargin_all[20] = abs(@n.xota.xmpb.nsg13_lv_pmos[vds]) - @n.xota.xmpb.nsg13_lv_pmos[vdss]
-let vmargin_all[21] = abs(@n.xota.xmnb2.nsg13_lv_nmos[vds]) - @n.xota.xmnb2.nsg13_lv_nmos[vdss]
-let vmargin_all[22] = abs(@n.xota.xmpb2.nsg13_lv_pmos[vds]) - @n.xota.xmpb2.nsg13_lv_pmos[vdss]
-* order: mt m1 m2 m3 m4 m3c m4c mtp mtn msp msn m5 m6 m7 m8 mnc mpd mnr mpr mnb mpb mnb2 mpb2
-print vmargin_all
-let vmargin_min = vecmin(vmargin_all)
 let idd_ua = i(vddota)*1e6
 let vctrl = v(xota.ctrl)
 let vcmr = v(xota.vcmr)
 let vxp = v(xota.xp)
-let vfp = v(xota.fp)
 let voutcm = (v(outp)+v(outn))/2
-print vmargin_min idd_ua vctrl vcmr vxp vfp voutcm
 
 * DIFFERENTIAL LOOP, INTEGRATION PHASE
 ac dec 40 10 10g
@@ -236,14 +210,90 @@ if pm_p2_deg < pm_c0_deg
 end
 print pm_c0_deg ugf_c0_mhz pm_deg
 
-* GAIN AT THE SWING ENDS
-* The loop is fully differential, so one end (0.465 V and 0.135 V per side) stands for both.
 alterparam cyc0=0
 alterparam ph1=0
-alterparam vt=0.33
 reset
+* GAIN ACROSS THE SWING
+* Differential output offsets of up to 0.45 V, beyond the -3 dBFS swing of x2 (0.22 V per side)
+set gainfloor = 999
+alter vvt dc=-0.45
 ac dec 10 10 100
-let gs = db((v(outp)-v(outn))/(v(ip)-v(in)))
-meas ac gain_swing_db find gs at=10
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m450_db find g at=10
+if gain_vod_m450_db < $gainfloor
+  set gainfloor = "$&gain_vod_m450_db"
+end
+alter vvt dc=-0.36
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m360_db find g at=10
+if gain_vod_m360_db < $gainfloor
+  set gainfloor = "$&gain_vod_m360_db"
+end
+alter vvt dc=-0.27
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m270_db find g at=10
+if gain_vod_m270_db < $gainfloor
+  set gainfloor = "$&gain_vod_m270_db"
+end
+alter vvt dc=-0.18
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m180_db find g at=10
+if gain_vod_m180_db < $gainfloor
+  set gainfloor = "$&gain_vod_m180_db"
+end
+alter vvt dc=-0.09
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_m090_db find g at=10
+if gain_vod_m090_db < $gainfloor
+  set gainfloor = "$&gain_vod_m090_db"
+end
+alter vvt dc=0
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p000_db find g at=10
+if gain_vod_p000_db < $gainfloor
+  set gainfloor = "$&gain_vod_p000_db"
+end
+alter vvt dc=0.09
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p090_db find g at=10
+if gain_vod_p090_db < $gainfloor
+  set gainfloor = "$&gain_vod_p090_db"
+end
+alter vvt dc=0.18
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p180_db find g at=10
+if gain_vod_p180_db < $gainfloor
+  set gainfloor = "$&gain_vod_p180_db"
+end
+alter vvt dc=0.27
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p270_db find g at=10
+if gain_vod_p270_db < $gainfloor
+  set gainfloor = "$&gain_vod_p270_db"
+end
+alter vvt dc=0.36
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p360_db find g at=10
+if gain_vod_p360_db < $gainfloor
+  set gainfloor = "$&gain_vod_p360_db"
+end
+alter vvt dc=0.45
+ac dec 10 10 100
+let g = db((v(outp)-v(outn))/(v(ip)-v(in)))
+meas ac gain_vod_p450_db find g at=10
+if gain_vod_p450_db < $gainfloor
+  set gainfloor = "$&gain_vod_p450_db"
+end
+let gain_swing_min_db = $gainfloor
+print gain_swing_min_db
 .endc
 .end

@@ -61,6 +61,6 @@ XS5 tp p1 vocm vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XS6 bp p1 vcmr vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XS7 tn p1 vocm vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XS8 bn p1 vcmr vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XDC ctrl p1 ctrl vss sg13_lv_nmos w=0.8u l=0.5u as=0.24p ad=0.24p ps=2.2u pd=2.2u   ; dummy as wide as both p2 switches on ctrl
+XDC ctrl p1 ctrl vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u   ; dummy, half the width of both p2 switches on ctrl
 
 .ends

@@ -60,3 +60,68 @@ In the first-integrator step bench that left about 0.2% error at 20 ns at ss, mo
 
 - Fix: the step bench feeds its references through 10 ohm, so ``int1_settling`` judges the integrator. The sag is a
   property of the bench-fed references and belongs to the model's reference error (DR-12).
+
+First integrator latched at 1.08 V and 125 C
+--------------------------------------------
+
+At 1.08 V and 125 C, at every process corner, ``int1_step`` began with x1 at ground (settling error 38 to 350%).
+At ff the outputs ran from their .ic at 0.30 V to 1.03 V within 3 ns, stayed there, then fell to ground. The AC
+probe reported 64 dB and 55 to 76 degrees there, because its averaged refresh hides the large-signal case.
+
+- Cause: a latch of the common mode. The outputs rose, the summing nodes followed through Ci to 0.76 to 0.95 V,
+  the PMOS input pair was cut off, and the p2 switches (NMOS) stopped conducting above about 0.6 V, so nothing
+  could bring the summing nodes back. With the pair off the fold sinks drew their whole 230 uA through the
+  cascodes, while the CMFB share device could add at most about 150 uA to the 56 uA fixed share at 1.08 V: the
+  CMFB had no authority left to pull xp up and turn the output stage off.
+- Fix: the CMFB share devices are twice as wide as their mirror (k = 2), the fixed share fell from 32 to 10 uA,
+  and the tail is 1.5 times wider at the same current, so it stays saturated at 1.08 V. The CMFB now carries
+  40 uA of the fold current at tt and can carry several times that. ``cm_recovery`` kicks both integrators'
+  outputs to either rail for 40 ns with kit transistors, and their common modes come back within 20 mV in 100 to
+  350 ns at every corner and crossing that was run. ``int1_step`` at 1.08 V and 125 C settles to 0.001 to 0.03%
+  at ff, tt and ss.
+
+Output common-mode offset
+-------------------------
+
+``powerup_cm`` read 27 mV on x1 at ss, 1.08 V, -40 C, and a switching run of both integrators showed the first
+OTA's output common mode 12 to 14 mV off at the end of p1 and 20 to 42 mV off at the end of p2.
+
+- Cause, static part: the control device MNC ran at the drain voltage of the PMOS diode (0.45 to 0.70 V over the
+  corners) while its replica MNR ran at vcmr (0.27 to 0.36 V). The kit's NMOS has a gds/Id of 0.3 to 0.6 per volt
+  at any length, so the two carried 13 to 20% apart at equal gate voltage, and ctrl, which the refresh ties to
+  the output common mode, moved by that much current over gm.
+- Cause, switched part: when the ctrl-side refresh switches opened, their channel charge (about 2 to 6 fC) landed
+  on ctrl and moved the output common mode by q/2Cs for the rest of the cycle. Swapping the phases of the refresh
+  moved the 28 mV step to the other phase, which showed it was the refresh and not the signal path.
+- Fix: a cascode (MNCC, gate on vnc) holds MNC's drain near vcmr, MNC and its replica are twice as wide so MNC
+  runs near weak inversion, the ctrl-side switches are 0.4 um wide and a dummy as wide as both (XDC) takes their
+  charge back in the other phase, and the refresh caps are as large as the sense caps, so the refresh converges in
+  half the cycles. Both OTAs now hold their output common mode within 7.4 mV of vocm at both phase ends at tt, ss,
+  ff and ff at 1.08 V, 125 C (``cm_recovery``).
+
+Second OTA's common-mode margin
+-------------------------------
+
+The second OTA's CMFB margin was 38 degrees at ff, 1.08 V, 125 C. Giving it the first OTA's CMFB authority (k = 2)
+took it to 16 to 22 degrees.
+
+- Cause: two things set the phase at the CM crossover (about 30 MHz). The cmp node of the 1 um long mirror sat at
+  about 120 MHz with the wider share devices, and the averaged refresh is a lag network whose zero,
+  2 fs Cr / (2 pi 2 Cs), lies at a few MHz. A capacitor on ctrl lowered the crossover but moved the lag pole down
+  with it and gained nothing. A smaller sense capacitor moved the lag zero up and lost more.
+- Fix: a 1:1 mirror of 0.5 um devices (4 um wide), which puts the cmp pole far above the crossover. The margin is
+  50 to 58.5 degrees over tt, ss, ff and ff at 1.08 V, 125 C in the three probed states, against the 55 degrees we
+  aimed at: the worst is 50.0 degrees in the refresh phase at ss, 1.08 V, -40 C. With the refresh caps at 50 fF it
+  was 52.7 degrees at worst, but the common mode then took 11 cycles to come back from a rail. The second OTA's
+  gain fell from 64 to 61 dB at ff, 1.08 V, 125 C with the shorter mirror, which the shaped second integrator
+  tolerates.
+
+Refresh onto x2 during the quantizer strobe
+-------------------------------------------
+
+``quantizer_kick`` read 13.3 mV against its 1 mV row.
+
+- Cause: the second OTA's refresh caps met x2 at p1 rise, while the quantizer decided, and pulled x2 about 10%
+  toward zero.
+- Fix: the second OTA refreshes in p2 and charges its refresh caps in p1, so nothing of the CMFB connects to x2
+  during the strobe. The ctrl dummy switches at p1 rise but moves only the common mode.

@@ -110,3 +110,96 @@ the pending list (``signoff/pending``); they are not covered yet.
      - The drawn core is ravix_int1 as one layout of both leaves and their wiring, with DRC, LVS and extraction on
        it, and int1_pm and int1_settling taken from that netlist. The OTA leaf keeps its own layout for open-loop gain.
      - ``signoff/int1.toml`` (*not built*)
+
+Review of the revised plan and of the first landing
+---------------------------------------------------
+
+The plan was revised after the first design landed with every locked transistor row met on the schematic at three
+corners. One reviewer who had no part in it read the revised plan and the landed netlists and worked cases by
+hand (R3-1 to R3-5). The rows after them are the faults that runs at the crossings and a second reading of the
+landing showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - ``ota1_ac`` read 23 device operating points and ``powerup`` read OTA-internal nets. Extraction renumbers
+       devices and flattens names, so those decks stop once the first integrator is drawn.
+     - breaks the check
+     - The per-device headroom is a design run on the schematic, outside CI. CI decks probe ports and named nets
+       only (ctrl, cmp, vcmr and xp are labelled in the drawn OTA).
+     - ``design/headroom.toml`` (``make headroom``), recorded in the design note; ``ota1_ac`` and ``powerup`` in CI
+   * - R3-2
+     - Integrated only to 312.5 kHz, .noise reads the sampling switch's kT/C about 15 dB low, so a noise row on it
+       cannot fail.
+     - breaks the check
+     - Whole-band .noise in each phase, referred to charge on Cs1, folded, 1/OSR of the sum.
+     - ``int1_noise`` bench and row ``int1_noise_snr``; ``tests/test_noise.py`` (kT/C within 5%, a 312.5 kHz
+       cut-off fails)
+   * - R3-3
+     - The CI budget held 20 block runs where 26 landed, and the converter and SAR ramp runs overran, so CI could
+       not finish on a 2-core machine.
+     - schedule
+     - The budget is rebuilt from each bench's recorded CPU time, and each bench's time limit is at least three
+       times its measured run.
+     - the README's record of the last CI run
+   * - R3-4
+     - 0.88 %FS at ff, 1.32 V, 125 C, -0.5 FS against 0.08 %FS at tt is more than leak and the reference drop
+       explain, so a model without the cause misses ``model_agreement``.
+     - breaks ``model_agreement``
+     - The cause is found by runs (design failures).
+     - ``dc_error`` at ff
+   * - R3-5
+     - A Miller-capacitor fault typed in the schematic alone leaves the extracted 1.3 pF, so ``int1_pm`` on the
+       extraction does not see it.
+     - breaks the check
+     - The fault patches the schematic and the layout script together and redraws the layout.
+     - ``[[fault]]`` on ``int1_pm``
+   * - R3-6
+     - At 1.08 V and 125 C the first integrator latched with its outputs at a rail and its summing nodes above the
+       switches' range. The locked corners never pair low supply with heat, and the AC probe's averaged refresh
+       hides the large-signal case.
+     - breaks the converter at a corner of the range
+     - CMFB with the authority to turn the output stage off with the input pair cut off; a tail that stays
+       saturated at 1.08 V.
+     - ``cm_recovery`` (rows ``cm_recovery`` and ``cm_error``, outputs kicked to either rail);
+       ``int1_step`` and ``ota2_ac`` at 1.08 V, 125 C in ``signoff/crossings.toml``
+   * - R3-7
+     - The second OTA's CMFB margin was 38 degrees at ff, 1.08 V, 125 C, under the locked 45.
+     - breaks ``ota2_cm_pm`` at a crossing
+     - A short 1:1 mirror in the CMFB. 50 to 58.5 degrees, short of the 55 we aimed at.
+     - row ``ota2_cm_pm``; ``ota2_ac`` in ``signoff/crossings.toml``
+   * - R3-8
+     - Both the first integrator's settling and ``switch_ron`` were judged at ss, -40 C alone, but mobility falls
+       with heat: the CMFB refresh path read 1.15 of its budget at ss, 1.08 V, 125 C.
+     - degrades settling at a crossing
+     - The refresh switches were widened on the output side and the row is judged at every corner.
+     - row ``switch_ron`` at every corner and in ``make crossings``
+   * - R3-9
+     - ``ota1_ac`` printed the same gain at both swing ends, which by the symmetry of a differential loop it
+       always will, so the model could not see the gain fall at the swing ends.
+     - degrades ``sndr`` unseen
+     - Both OTA benches print the gain at eleven differential output voltages across the -3 dBFS swing.
+     - rows ``ota1_swing_gain`` and ``ota2_swing_gain``; ``ravix/loop.py`` takes the curves
+   * - R3-10
+     - The first OTA's output common mode sat 27 mV off vocm after the ramp, and a switching run showed 20 to
+       42 mV in p2: ctrl against its replica at different drain voltages, and charge from the refresh switches.
+     - degrades swing headroom
+     - A cascode on the CMFB control device, narrow refresh switches with dummies.
+     - rows ``cm_error`` and ``powerup_cm``
+   * - R3-11
+     - The second OTA's refresh caps met x2 at p1 rise, during the quantizer's decision.
+     - degrades the residue
+     - The second OTA refreshes in p2.
+     - row ``quantizer_kick``
+   * - R3-12
+     - ``ota2_ac`` loaded the second OTA in cycle 0 with a 0.4 pF, 300 ohm stand-in for the SAR array.
+     - degrades ``int2_pm``
+     - The bench places ``ravix_cdac`` in its cycle-0 state.
+     - rows ``int2_pm`` and ``ota2_cm_pm``

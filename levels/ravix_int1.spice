@@ -1,10 +1,4 @@
 .subckt ravix_int1 vdd vss vinp vinn refp refn vicm vocm v1 v1b p1 p1d p2 p2d vbn vbp outp outn
 XOTA vdd vss gp gn outp outn vocm vbn vbp p1 p2 ravix_ota1
 XSC vdd vss vinp vinn refp refn vicm v1 v1b p1 p1d p2 p2d gp gn outp outn ravix_sc1
-
-* WIRE LOADS
-XWGP gp vss cparasitic c=30f
-XWGN gn vss cparasitic c=30f
-XWOP outp vss cparasitic c=40f
-XWON outn vss cparasitic c=40f
 .ends
