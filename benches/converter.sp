@@ -1,6 +1,7 @@
 Ravix converter on transistors at one DC input
 .param vin_fs=0
-.param frames=14
+.param frames=12
+.param step_bound=0.25n
 .include $ROOT/levels/ravix_modulator.spice
 .include $ROOT/levels/ravix_sar_logic.spice
 
@@ -49,14 +50,19 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 .ic v(v1)=0 v(xmod.v1b)={vdd} v(cmp)=0 v(xmod.cmpb)={vdd}
 .ic v(xmod.x1p)=0.302 v(xmod.x1n)=0.298 v(xmod.x2p)=0.30 v(xmod.x2n)=0.30
 
-* The step bound of 0.25 ns also sets the grid of the recorded waveform. x2 is flat when p1 falls,
-* where it is read.
-.tran 0.25n {425n + frames*400n + 10n} uic
+* The recorded waveform is on a 0.25 ns grid. x2 is flat when p1 falls, where it is read. Twelve frames
+* give words 1 to 12 and the power window's last marker fall.
+.tran 0.25n {425n + frames*400n + 10n} 0 {step_bound} uic
+
+* A 1 Tohm shunt on every node took runs past stops with "timestep too small" where an RC-delayed
+* inverter of the clock generator switches. It leaks 0.3 pA at 0.3 V.
+.option rshunt=1e12
 
 .control
-* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. 7 is the usual value. Above it the
-* step no longer follows the comparators' strobes, and runs stopped there with "timestep too small".
-set xtrtol=7
+* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. Three quarters of the steps fall on
+* the logic edges of the clock generator, the SAR logic and the comparators, so the truncation tolerance
+* is five times the usual 7, while reltol=1e-4 still sets the Newton accuracy that the loop needs.
+set xtrtol=35
 set wr_singlescale
 set wr_vecnames
 save clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)

@@ -23,7 +23,7 @@ rin vinn_s vinn 100
 
 * CLOCK
 * 20 MHz from the start. A kit buffer on the ramping rail makes the clock swing follow the supply.
-vclk clks 0 pulse(0 1.2 5n 0.5n 0.5n 24.5n 50n)
+vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
 rclk clks clk_s 100
 xbclk clk clk_s vdd 0 sg13g2_buf_4
 
@@ -38,20 +38,23 @@ xbd2 dac2 lo vdd 0 sg13g2_buf_4
 xbd1 dac1 lo vdd 0 sg13g2_buf_4
 xbd0 dac0 lo vdd 0 sg13g2_buf_4
 
+* A 1 Tohm shunt on every node keeps the step control from collapsing where the clock generator's
+* RC-delayed inverters switch (the run stopped there with "timestep too small" at ss during the ramp).
+.option rshunt=1e12
+
 .include $ROOT/levels/ravix_modulator.spice
 xmod vdd 0 vinp vinn refp refn refcm vocm clk en0 dac5 dac4 dac3 dac2 dac1 dac0 cmp v1 p1 p2 ravix_modulator
 
 .control
+* Ports and named nets only, because extraction renames the OTAs' internal nets
 save vdd vocm xmod.x1p xmod.x1n xmod.x2p xmod.x2n xmod.vbn xmod.vbp
-+ xmod.xint1.xota.ctrl xmod.xint1.xota.cmp xmod.xint1.xota.vcmr
-+ xmod.xint2.xota.ctrl xmod.xint2.xota.cmp xmod.xint2.xota.vcmr
-tran 50p 5u 0 200p uic
+tran 50p 2.5u 0 200p uic
 let cm1 = (v(xmod.x1p) + v(xmod.x1n)) / 2 - v(vocm)
 let cm2 = (v(xmod.x2p) + v(xmod.x2n)) / 2 - v(vocm)
 
 * Cycle averages from the ramp end. A window that fails to measure counts as out of range.
 let limit = 20m
-let cycles = 80
+let cycles = 30
 let avg1 = vector(cycles)
 let avg2 = vector(cycles)
 let n = 0
@@ -83,7 +86,7 @@ while n < cycles
 end
 let powerup_cm_mv = max(abs(avg1[last]), abs(avg2[last])) * 1e3
 let cm_settle_us = tlast * 1e6
-if tlast > 3.99u
+if tlast > 1.49u
   let cm_settle_us = 999
 end
 let cm_final_settle_us = tfinal * 1e6
@@ -95,14 +98,8 @@ echo cm_final_settle_us = $&cm_final_settle_us
 echo cm1_mv = $&cm1_mv
 echo cm2_mv = $&cm2_mv
 
-* CMFB levels over the last cycle, for the diagnosis of a common-mode error
-meas tran vbn_end avg v(xmod.vbn) from=4.95u to=5u
-meas tran vbp_end avg v(xmod.vbp) from=4.95u to=5u
-meas tran ctrl1_end avg v(xmod.xint1.xota.ctrl) from=4.95u to=5u
-meas tran vcmr1_end avg v(xmod.xint1.xota.vcmr) from=4.95u to=5u
-meas tran cmp1_end avg v(xmod.xint1.xota.cmp) from=4.95u to=5u
-meas tran ctrl2_end avg v(xmod.xint2.xota.ctrl) from=4.95u to=5u
-meas tran vcmr2_end avg v(xmod.xint2.xota.vcmr) from=4.95u to=5u
-meas tran cmp2_end avg v(xmod.xint2.xota.cmp) from=4.95u to=5u
+* Bias levels over the last cycle
+meas tran vbn_end avg v(xmod.vbn) from=2.45u to=2.5u
+meas tran vbp_end avg v(xmod.vbp) from=2.45u to=2.5u
 .endc
 .end

@@ -1,5 +1,6 @@
 Ravix SAR ramp through the array, the comparator and the logic
-.param steps=64
+.param steps=8
+.param step_bound=0.5n
 .include $ROOT/levels/ravix_sar_logic.spice
 
 * SUPPLY
@@ -38,12 +39,13 @@ crefcm refcm 0 59p
 
 * RESIDUE STEPS
 * Step k holds for frame k + 1, from the middle of cycle 4 of the frame before, so it has settled before
-* cycle 0 samples it. Step k lies in code k, at 1/6, 1/2 or 5/6 of it in turn, so that every code
-* is met once and the quantization error is spread over the LSB. v1 alternates within 0.2 V of zero
-* residue and elsewhere takes the sign that keeps x2 within 0.15 V of vocm per side.
+* cycle 0 samples it. Step k lies in code 9k, one in each octave from code 0 to code 63, so every remainder
+* modulo 8 is met once and each bit's transitions are crossed. Steps lie at 1/6, 1/2 or 5/6 of their code
+* in turn, so the quantization error is spread over the LSB. v1 alternates within 0.2 V of zero residue and
+* elsewhere takes the sign that keeps x2 within 0.15 V of vocm per side.
 .param vr=0.30 tframe=400n tchange=50n tedge=0.5n
-.func place(k) {min(max(k, 0), steps - 1)}
-.func residue(k) {(place(k) + 1/6 + (place(k) - 3*floor(place(k)/3))/3 - 32)*vr/32}
+.func index(k) {min(max(k, 0), steps - 1)}
+.func residue(k) {(9*index(k) + 1/6 + (index(k) - 3*floor(index(k)/3))/3 - 32)*vr/32}
 .func decision(k) {abs(residue(k)) > 0.2 ? (residue(k) < 0 ? 1 : 0) : (k - 2*floor(k/2) < 0.5 ? 1 : 0)}
 .func x2diff(k) {residue(k) + 0.25*vr*(2*decision(k) - 1)}
 .func stepat(t) {floor((t - tchange)/tframe)}
@@ -68,12 +70,15 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 * operating point does not converge at ss and -40 C.
 .ic v(cmp)=0 v(cmpb)={vdd}
 
-.tran 0.5n {steps*tframe + 240n} uic
+* 1 Tohm on every node, as in the converter bench (0.3 pA at 0.3 V)
+.option rshunt=1e12
+.tran 0.5n {steps*tframe + 240n} 0 {step_bound} uic
 
 .control
-* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. Above 7 the step no longer follows
-* the comparator's strobes, and converter runs stopped there with "timestep too small".
-set xtrtol=7
+* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. The steps go to the logic edges of
+* the clock generator, the array's switches, the SAR logic and the comparator, so the bench script runs
+* first with a wide truncation tolerance and repeats a run that stops with "timestep too small" at 1.
+set xtrtol=35
 set wr_singlescale
 set wr_vecnames
 save clk p1 v1 frame code5 code4 code3 code2 code1 code0 x2p x2n

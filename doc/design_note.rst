@@ -114,3 +114,645 @@ Bias current over corners
 
 The constant-gm bias gives the reference devices 10.1 uA at tt, 6.1 uA at ss, 1.08 V, -40 C and 17.5 uA at ff,
 1.32 V, 125 C (``bias_startup`` at the rows' points and hand runs of the same bench).
+
+Common-mode feedback of the OTAs
+--------------------------------
+
+Both OTAs take their common-mode feedback on the fold node. A switched-capacitor network (sense caps Cs from
+each output to ctrl, refresh caps Cr charged to vocm - vcmr in the other phase) sets ctrl, the NMOS MNC turns
+it into a current, and a PMOS mirror (MPD into MSP and MSN) adds that current to the fold load. A fixed share
+(MTP, MTN) carries the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - First OTA
+     - Second OTA
+   * - CMFB share of the fold current at tt
+     - 40 uA of 50 uA (mirror ratio 2)
+     - 20 uA of 25 uA (mirror ratio 1)
+   * - Mirror devices
+     - 8 um and 16 um, L = 1 um
+     - 4 um, L = 0.5 um
+   * - Cs, Cr
+     - 100 fF, 100 fF
+     - 100 fF, 100 fF
+   * - Refresh across the outputs
+     - p1
+     - p2, so nothing meets x2 while the quantizer decides
+   * - Control device and replica
+     - MNC 40 um / 2 um with a cascode (MNCC, gate on vnc); MNR 40 um / 2 um at 20 uA
+     - MNC 40 um / 2 um with a cascode; MNR 20 um / 2 um at 10 uA
+
+The CMFB must be able to turn the output stage off with the input pair cut off, because the summing nodes follow
+the outputs through Ci, and above about 0.6 V the pair is off and the p2 switches do not conduct. The design
+failures note the latch that this caused at 1.08 V and 125 C. The ctrl-side refresh switches are 0.4 um wide, and
+a dummy as wide as both takes their channel charge back, because that charge moves the output common mode by
+q/2Cs.
+
+``cm_recovery`` runs both integrators with the quantizer closing the loop at 0 FS, after kit transistors hold
+every integrator output at a rail for 40 ns. It prints the recovery time to within 20 mV of vocm and the common
+modes 1 ns before each clock edge of the last two cycles. The first integrator is its extraction at the locked
+corners (``signoff sim signoff/ravix.toml cm_recovery``) and its schematic at the crossings (``signoff sim
+signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery
+     - x1 at p1 end, p2 end
+     - x2 at p1 end, p2 end
+   * - tt
+     - 150 ns
+     - -1.5 mV, -4.6 mV
+     - -6.8 mV, -4.8 mV
+   * - ss, 1.08 V, -40 C
+     - 250 ns
+     - 7.1 mV, 3.5 mV
+     - -4.9 mV, -1.0 mV
+   * - ff, 1.32 V, 125 C
+     - 250 ns
+     - -9.5 mV, -13.8 mV
+     - 1.9 mV, -4.7 mV
+   * - ff, 1.08 V, 125 C (schematic)
+     - 250 ns
+     - 3.1 mV, 6.9 mV
+     - 16.5 mV, 5.4 mV
+   * - ff, 1.32 V, -40 C (schematic)
+     - 250 ns
+     - -9.2 mV, -13.7 mV
+     - -6.2 mV, -15.4 mV
+
+Every start returns within 250 ns, five cycles. The steady common modes are within 10 mV at tt and ss, but not at
+ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
+second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C. What is left is the
+supply and temperature dependence of the fold currents against the replica, which the CMFB turns into a ctrl
+offset, and the part of the refresh switches' charge that the dummy does not take back. The second OTA's dummy
+at the full width of its switches gave -16.8 mV at tt, at half width 16.5 mV at ff, 1.08 V, 125 C, so no dummy
+size meets 10 mV at every corner with this control stage.
+
+The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The first
+OTA's are 51.3 to 52.4 degrees at tt, ss and ff on the schematic and 46.6 to 50.4 degrees on its extraction
+(layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
+over tt, ss, ff and ff at 1.08 V, 125 C in its three states, the worst in the refresh phase at ss.
+
+Device headroom
+---------------
+
+Vds - Vdsat of every OTA device at its operating point is a design run on the schematic (``make headroom``,
+``design/headroom.toml``), since extraction renumbers devices. The OTAs sit in their integrators' integration
+phase as in ``ota1_ac`` and ``ota2_ac``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First OTA, least margin
+     - Second OTA, least margin
+   * - tt
+     - 95 mV (MNCC)
+     - 89 mV (MNCC)
+   * - ss, 1.08 V, -40 C
+     - -16 mV (MNCC), then 89 mV (fold cascodes)
+     - -17 mV (MNCC), then 87 mV (fold cascodes)
+   * - ff, 1.32 V, 125 C
+     - 32 mV (replica MNR), 75 mV (output sinks)
+     - 30 mV (MNB2), 32 mV (replica MNR)
+
+The CMFB cascode MNCC is 16 mV into triode at ss, 1.08 V, -40 C, where the PMOS diode of the mirror leaves little
+room above it. It still holds MNC's drain within a few tens of millivolts there, and the common mode stays within
+6.2 mV of vocm at that corner (``cm_recovery``). A narrower cascode (5 um) was saturated there but limited the
+CMFB current so far that the first integrator latched low at ff, 1.08 V, 125 C, so the 20 um device stays.
+
+Noise and distortion budget
+---------------------------
+
+We hold the converter to 69 dB SNDR at -6 dBFS at the worst corner, 3 dB over the specification's 66 dB. With the
+signal at 11.25e-3 V^2 (0.15 V differential amplitude), every error together must stay at or below 1.42e-9 V^2
+in band, and the thermal noise and distortion together at or below about 0.81e-9 V^2 next to the quantization
+noise of the 6-bit SAR. The lines below are in-band, differential and referred to the input, at the worst corner
+(ff, 1.32 V, 125 C) unless named otherwise, from the schematics of commit 531f0ca.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - In-band power
+     - Run
+     - Source
+   * - Quantization, ideal loop with the 6-bit SAR
+     - 0.55e-9 V^2 (73.1 dB)
+     - ``python3 -m ravix.loop OTA1_LOG OTA2_LOG``, ideal rows, mean over six tones
+     - model
+   * - First integrator: kT/C, OTA1 and its flicker noise
+     - 1.25e-9 V^2 (69.6 dB); 0.88e-9 at tt, 0.63e-9 at ss, 1.08 V, -40 C
+     - ``signoff sim signoff/ravix.toml int1_noise --corner ff_1p32v_125c``
+     - schematic, estimate from .noise
+   * - Second integrator: kT/C of Cs2 and Cd2, OTA2, OTA1's output in p1
+     - 0.19e-9 V^2; 0.12e-9 at tt, 0.08e-9 at ss, 1.08 V, -40 C
+     - ``signoff sim signoff/ravix.toml int2_noise --corner ff_1p32v_125c``
+     - schematic, estimate from .noise
+   * - Array and comparators
+     - 0.02e-9 V^2
+     - not simulated, the plan's estimate
+     - plan
+   * - Leak from finite OTA gain
+     - below 0.01e-9 V^2 (the leak-only loop is at or below the ideal loop at every corner)
+     - ``python3 -m ravix.loop OTA1_LOG OTA2_LOG``, leak rows
+     - model, gain from the schematic
+   * - Distortion from the OTA gain against output voltage
+     - below 0.05e-9 V^2, near the run's floor (HD3 at most -84.2 dBc)
+     - ``python3 -m ravix.loop OTA1_LOG OTA2_LOG``, curve rows
+     - model, gain curves from the schematic
+   * - Distortion from switches and reference settling
+     - not estimated
+     -
+     -
+   * - Thermal noise and distortion
+     - 1.50e-9 V^2, against 0.81e-9 V^2
+     -
+     -
+   * - Total
+     - 2.05e-9 V^2, SNDR 67.4 dB
+     -
+     -
+
+The total misses our 69 dB target by 1.6 dB and meets the specification's 66 dB by 1.4 dB, before any distortion of
+the switches and the references, which no run has estimated yet (the plan allowed 0.30e-9 V^2 for the output
+stage, the switches and the references, which would leave 66.8 dB). The first integrator alone is 2.4 times the
+0.51e-9 V^2 that the plan gave it, and the ``int1_noise_snr`` row (73.4 dB, that share) fails at every corner:
+71.1 dB at tt, 72.5 dB at ss, 1.08 V, -40 C and 69.6 dB at ff, 1.32 V, 125 C.
+
+The second integrator's line is found the same way by ``int2_noise``: the charge on the shared top plate of Cs2
+and Cd2, in volts of x1, in both phases, with the first integrator as its source and the quantizer as its load.
+Referred to the input it is shaped by (1 - z^-1)/a1, so pi^2/(3 OSR^3)/a1^2 of it lies in the band.
+
+Every line of the first integrator scales as 1/k when Cs1, Ci1 and OTA1's Miller capacitors, device widths and
+currents are all scaled by k, since a1 stays 0.4 and the OTA's bandwidth and phase margin stay where the settling
+row put them. Holding the thermal noise and distortion to 0.81e-9 V^2 needs k of at least 2.2. With k = 2.5
+(Cs1 = 5 pF, Ci1 = 12.5 pF, Cc1 = 3.3 pF, OTA1 at about 2.5 times its current) the first integrator drops to
+0.50e-9 V^2, the thermal noise and distortion to 0.75e-9 V^2 and the total to 1.30e-9 V^2 (69.4 dB).
+OTA1's 0.78 mW of the plan's power table then becomes about 1.95 mW, and the converter's 1.43 mW at tt about
+2.6 mW, inside the 3.5 mW of the specification. The input and reference switches and the reference decoupling
+grow by the same factor, because the DAC charge per cycle does. Switch and reference distortion of 0.30e-9 V^2,
+if a run finds that much, would take the resized total to 68.5 dB.
+
+First-integrator noise
+~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices make no noise in transient, so the sampled noise of the
+first integrator is an estimate from .noise. The ``int1_noise`` bench holds the switches static in each phase
+(p1 sampling, then p2 integrating with v1 = 1), with the bias cell, the references and levels fed through
+100 ohm with their decoupling, and the second integrator's input as load. In each phase it integrates the noise
+across the two Cs1 halves from 1 MHz to 10 GHz, far past the loop's crossover. At the end of p1 that is the
+sampled input. In p2 the summing node, the Ci1 plate on it and the Cs1 top plate hold a fixed charge, so the
+charge that the summing node keeps when p2 ends is minus that on Cs1, and the same probe refers it to the
+input. Both phases fold into 0 to fs/2, and 1/OSR of their sum lies in the band.
+
+Three things in the estimate are not obvious:
+
+- The OTA output is not the quantity to integrate. It also carries the summing node's noise, which the OTA takes
+  back in p1, and referred to the input through Ci1/Cs1 it read about 20 times the held charge at tt.
+- Below about 1 MHz the static summing node integrates the shot noise of the switches' and the OTA's gate
+  current, which rises as 1/f^2 and runs the integral up to 2.4e-6 V^2 from 1 Hz. In the converter that current
+  flows for one phase per sample, and its in-band share is far below 1e-12 V^2, so the integral starts at 1 MHz.
+- OTA1's flicker noise is not shaped. The bench takes every device's flicker share at the summing nodes at 1 MHz,
+  extends it as 1/f from 1 kHz (the lowest tone that a 4096-word record resolves) to 312.5 kHz, and adds it
+  unscaled: 0.18e-9 V^2 at ff, 1.32 V, 125 C.
+
+The known answer guards the method (``tests/test_noise.py``): a lone resistor on 2 pF gives kT/C within 5% at
+27 C, from 1 MHz as from 1 Hz, and the same code with a 312.5 kHz cut-off fails. The kit's poly resistors make
+noise in .noise: the bench's device summary shows the thermal noise of OTA1's rppd zero resistors and of the bias
+cell's rppd, and a hand run of one rppd (1 um by 5 um) on 2 pF at tt gave 2.06e-9 V^2 against kT/C of
+2.07e-9 V^2. The noise run uses the sparse solver, because KLU gives no noise output.
+
+At ff, 1.32 V, 125 C the sampling phase gives 6.0e-9 V^2 (2kT/Cs1 with the bcs capacitors) and the integration
+phase 28.0e-9 V^2, most of it OTA1's input pair, fold sinks and CMFB share devices over a closed-loop bandwidth
+of about 100 MHz. The plan's line assumed that OTA1 adds at most half of kT/C; it adds 4.7 times as much. Each run
+costs about 0.1 core-minute.
+
+Distortion and leak from the gain curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ravix/loop.py`` runs the loop of the architecture with each integrator's pole and charge gain taken, every
+cycle, from its OTA's DC gain at its present output voltage, interpolated in the measured curve and held at its
+ends. For a delaying integrator whose input capacitors sum to c times Ci, the pole is (1 + 1/A)/(1 + (1 + c)/A),
+with c = 0.4 for the first integrator and 1.125 for the second. The gain curves come from the swing-end section of
+the OTA benches extended to eleven points (OTA1 over -380 to +380 mV of differential output in 76 mV steps, OTA2
+over -450 to +450 mV in 90 mV steps), run on the schematic at the three corners. OTA1 falls from 66.3 dB at 0 V
+to 59.7 dB at 228 mV and 48.5 dB at 380 mV at ff, 1.32 V, 125 C, and OTA2 from 62.2 dB to 57.2 dB at 270 mV and
+41.8 dB at 450 mV. The OTA benches print the same gain_vod figures, and the loop run on their logs at ff, 1.32 V,
+125 C gives the same results within 0.3 dB.
+
+One record's SNDR moves by about 1 dB with the tone alone, so each figure is the mean error power over six tones
+(bins 17, 41, 67, 101, 131 and 163 of 4096 words). The ideal loop's harmonic bins hold 0.027e-9 V^2 of shaped
+quantization noise, which is the floor of the distortion line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level
+     - Ideal loop
+     - Leak only
+     - Gain curve
+     - Worst HD3 with the curve
+   * - ff, 1.32 V, 125 C
+     - -6 dBFS
+     - 73.13 dB
+     - 73.17 dB
+     - 73.13 dB
+     - -84.2 dBc
+   * - ff, 1.32 V, 125 C
+     - -3 dBFS
+     - 76.05 dB
+     - 76.56 dB
+     - 73.99 dB
+     - -77.6 dBc
+   * - tt
+     - -6 dBFS
+     - 73.13 dB
+     - 73.28 dB
+     - 73.31 dB
+     - -88.3 dBc
+   * - tt
+     - -3 dBFS
+     - 76.05 dB
+     - 76.09 dB
+     - 76.10 dB
+     - -89.1 dBc
+   * - ss, 1.08 V, -40 C
+     - -6 dBFS
+     - 73.13 dB
+     - 73.25 dB
+     - 73.11 dB
+     - -83.0 dBc
+   * - ss, 1.08 V, -40 C
+     - -3 dBFS
+     - 76.05 dB
+     - 76.57 dB
+     - 76.50 dB
+     - -87.1 dBc
+
+At -6 dBFS the gain curve costs nothing that the run can resolve at any corner. At -3 dBFS it costs 2.1 dB at ff,
+1.32 V, 125 C (0.40e-9 V^2, HD3 -77.6 dBc), where x2 reaches 0.48 V and OTA2 is down to about 42 dB. Finite gain
+alone moves the SNDR by less than the spread between tones.
+
+Offsets
+~~~~~~~
+
+The ``offsets`` bench measures the three untrimmed offsets in one run of two decks: the first integrator's
+operating point in the integration phase, where a DC feedback through 1 kohm holds x1 at the OTA's offset, and
+both comparators, loaded as in the converter and bisected at once, one strobe a step over +-40 mV
+(0.31 mV resolution). An offset at the edge of the search fails the run. A run costs about 0.1 core-minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Reason
+   * - int1_offset_pct_fs
+     - +-0.5 %FS
+     - the DC rows allow 1 %FS; the systematic error keeps the 0.5 %FS of the stretch row
+   * - quantizer_offset_mv
+     - +-18 mV
+     - shaped by the loop, so it only shifts x2 and the residue; 2 LSB of the residue (9.4 mV at x2)
+   * - sarcomp_offset_mv
+     - +-9 mV
+     - F2 removes a constant code offset, but the code range moves; 1.5 LSB at the comparator (0.67 of 9.4 mV)
+
+The ideal residue leaves at least 7.4 LSB free at -6 dBFS over seven tones, and the two comparators take 3.5 LSB of
+it. The rest is left for the residue gain of the array and for x2 settling. Twenty mismatch samples at each corner
+(``signoff sim -j 1 signoff/ravix.toml offsets --corner CORNER``, schematics of commit 531f0ca) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Mean
+     - Sigma
+     - Range
+     - Outside the limit
+   * - int1_offset_pct_fs
+     - tt
+     - 0.020 %FS
+     - 0.222 %FS
+     - -0.428 to +0.343 %FS
+     - 0
+   * - int1_offset_pct_fs
+     - ss, 1.08 V, -40 C
+     - 0.018 %FS
+     - 0.239 %FS
+     - -0.513 to +0.365 %FS
+     - 1
+   * - int1_offset_pct_fs
+     - ff, 1.32 V, 125 C
+     - 0.027 %FS
+     - 0.220 %FS
+     - -0.365 to +0.404 %FS
+     - 0
+   * - quantizer_offset_mv
+     - tt
+     - -1.42 mV
+     - 6.79 mV
+     - -13.9 to +12.3 mV
+     - 0
+   * - quantizer_offset_mv
+     - ss, 1.08 V, -40 C
+     - -0.83 mV
+     - 4.06 mV
+     - -8.9 to +7.0 mV
+     - 0
+   * - quantizer_offset_mv
+     - ff, 1.32 V, 125 C
+     - -2.09 mV
+     - 12.6 mV
+     - -25.2 to +19.8 mV
+     - 4
+   * - sarcomp_offset_mv
+     - tt
+     - -0.44 mV
+     - 2.30 mV
+     - -4.2 to +5.5 mV
+     - 0
+   * - sarcomp_offset_mv
+     - ss, 1.08 V, -40 C
+     - -0.16 mV
+     - 1.48 mV
+     - -3.3 to +2.0 mV
+     - 0
+   * - sarcomp_offset_mv
+     - ff, 1.32 V, 125 C
+     - -0.94 mV
+     - 4.65 mV
+     - -8.0 to +13.3 mV
+     - 1
+
+The same seeds give the same devices at every corner, and both comparators' offsets grow about threefold from ss,
+-40 C to ff, 125 C, sample by sample, so the latch's own mismatch, referred through a preamplifying gain that
+falls when hot, dominates over the input pair's. The quantizer_offset and sarcomp_offset rows fail at ff, 1.32 V,
+125 C, and int1_offset fails by one sample at ss, 1.08 V, -40 C.
+
+Simulation time
+---------------
+
+The converter bench runs the whole modulator on transistors with the SAR logic co-simulated, so every step of
+the transient evaluates all 455 PSP devices at each Newton iteration. The solver is not the cost: KLU saved
+2% on the first landing's deck. At reltol = 1e-4 the landed deck took about 700 time points per 50 ns clock
+cycle at 3.6 iterations each. The 0.25 ns step bound accounted for 160 of them (four a nanosecond over the
+40 ns between edges), and the other 540 fell in bursts within 5 ns of each clock edge and at the qclk fall
+13 ns after the rise, where the clock generator, the comparators, the array's switches and the SAR logic
+switch. Steps of 7 to 10 ps there come from the truncation-error control, not from the bound.
+
+We measured each change alone on short records of the same deck (tt, 0 FS, schematic, ngspice run by hand on
+the deck that ``signoff sim signoff/ravix.toml converter --corner tt --at vin_fs=0`` wrote). CPU time per
+Newton iteration varied from 3.8 to 6.2 ms with the other runs on the machine, so the point and iteration
+counts are the figures to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the landed deck
+     - Record
+     - Points
+     - Iterations
+     - CPU (s)
+     - Result
+   * - none (xtrtol 7, bound 0.25 ns)
+     - 2 frames, 1.235 us
+     - 23494
+     - 84773
+     - 529
+     - codes 28, 38
+   * - none
+     - 3 frames, 1.635 us
+     - 31199
+     - 112400
+     - 634
+     - codes 28, 38, 33
+   * - reltol 1e-3
+     - 3 frames
+     - 14593
+     - 59491
+     - 373
+     - codes 28, 37, 32
+   * - KLU and reltol 1e-3
+     - 3 frames
+     -
+     -
+     - 174
+     - stopped at 0.988 us
+   * - chgtol 1e-13 (also with itl4 = 100)
+     - 2 frames
+     -
+     -
+     - 114
+     - stopped at 0.428 us
+   * - bound 1 ns
+     - 3 frames
+     -
+     -
+     - 58
+     - stopped at 0.137 us
+   * - bound 1 ns, rshunt 1e12
+     - 3 frames
+     - 28425
+     - 108486
+     - 564
+     - codes 28, 37, 33
+   * - xtrtol 14
+     - 2 frames
+     - 19053
+     - 72014
+     - 379
+     - codes 28, 37
+   * - xtrtol 35, rshunt 1e12
+     - 3 frames
+     - 18916
+     - 76279
+     - 437
+     - codes 28, 37, 33
+   * - xtrtol 70, rshunt 1e12
+     - 2 frames
+     - 11047
+     - 46981
+     - 238
+     - codes 27, 37
+   * - xtrtol 140, rshunt 1e12
+     - 2 frames
+     -
+     -
+     - 102
+     - stopped at 0.588 us
+   * - xtrtol 140, rshunt 1e12, trapezoidal
+     - 2 frames
+     - 6324
+     - 26672
+     - 141
+     - codes 29, 33
+
+Every stop was "timestep too small" with the step cut to about 1e-21 s, and each fell where an RC-delayed
+inverter of the clock generator switches: the qclk delay 12.2 to 13.1 ns after a clock rise (0.137, 0.238,
+0.588, 0.988 and 2.438 us) or the p1 delay 2.9 to 3.3 ns after it (0.428 and 2.228 us). The same iteration count with itl4 = 10 and 100 shows
+that Newton does not run out of iterations there. The stop moves with anything that moves the steps, so it
+comes at random, more often the wider the truncation tolerance, and now and then at the landed setting too
+(an earlier run at one level between -0.5 and 0 FS stopped at 1.18 us on a clock edge).
+
+Whole runs of twelve frames at tt and 0 FS on the present schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Points
+     - Iterations
+     - CPU (min)
+     - DC error
+     - SAR codes
+   * - xtrtol 35, rshunt 1e12, bound 1 ns
+     -
+     -
+     -
+     - stopped at 2.438 us
+     -
+   * - xtrtol 70, rshunt 1e12 (``signoff sim``)
+     -
+     -
+     -
+     - stopped at 0.238 us
+     -
+   * - xtrtol 140, rshunt 1e12, trapezoidal
+     -
+     -
+     -
+     - stopped at 2.228 us
+     -
+   * - xtrtol 35, rshunt 1e12, bound 0.25 ns
+     - 61148
+     - 247283
+     - 21.0
+     - 0.000 %FS
+     - 25, 30, 35 (code error 0.45 LSB)
+
+At ff, 1.32 V, 125 C with the same setting (hand runs of the same deck), -0.5 FS took 61105 points, 246902
+iterations and 23.1 core-minutes and gave 0.879 %FS (codes 25 to 38 after the first two words, code error
+0.54 LSB), while 0 FS stopped with "timestep too small" at 2.477 us after 11.0 core-minutes.
+
+The bench now runs twelve frames instead of fourteen (words 1 to 12 and the power window's last marker fall
+are all that the rows read), with xtrtol = 35 and a 1 Tohm shunt on every node, at reltol = 1e-4 and the
+0.25 ns bound. That takes about 0.59 of the landed deck's iterations, which we estimate at about 420000 for
+fourteen frames from the short records. The run is 21 core-minutes on this machine under load, so it misses
+the 10 core-minutes of the CI budget by a factor of two. Wider truncation tolerances (xtrtol 70 and 140) and
+the trapezoidal rule each cut the iterations by another factor of 1.6 to 3 and keep the codes, but no whole
+run at those settings got through. xtrtol = 35 is not safe either: at -0.375 FS the run stopped, and so did
+its repeat with the step bound at 0.2 ns (at 1.855 us, where the p2 delay switches after a clock fall). The
+bench script therefore repeats a run that stops with "timestep too small" at the landed setting (xtrtol = 7),
+and prints in ``attempts`` how many runs it took. Such a run costs the stopped part plus a landed run of about
+35 core-minutes, which the bench's 75-minute limit covers.
+
+The shunt leaks 0.3 pA at 0.3 V. On the array's top plates (about 0.4 pF, floating for seven cycles) that is
+0.3 uV, far below an LSB. The start-up is not shortened: releasing reset 200 ns earlier would save 4 of the
+113 cycles. The saved vectors are 23, and writing them is not a measurable part of the run.
+
+With reltol = 1e-3 the loop did not collapse in 1.6 us with the sparse solver, and x2 stayed inside its swing.
+With KLU the run stopped at 0.988 us at the qclk fall, with x2 still in its swing, so in our runs the looser
+tolerance first showed as a stop at a clock-generator edge and not as a latched first integrator.
+
+SAR ramp
+~~~~~~~~
+
+The ramp bench costs the same per microsecond as the converter, for the same reason: the clock generator,
+the array's switches, the SAR logic and the comparator switch every cycle, and without xtrtol ngspice runs it
+at trtol = 1. Its 64 steps took 29 core-minutes a corner. It now takes eight steps, one in each octave at
+code 9k (0, 9, ... 63) and at 1/6, 1/2 or 5/6 of the code in turn. Every remainder modulo 8 is met once, so
+crossed dac[2] and dac[1] still give 0.79 LSB beyond quantization against the row's 0.3 LSB, and a slow major
+transition that puts every code above mid-scale 2 LSB low gives 0.50 LSB (1 LSB gives 0.24 LSB). The
+measurement tests hold both cases on these steps and on a dense ramp.
+
+On two-frame records at tt, xtrtol = 35 took 9666 points and 43043 iterations (149 s) and xtrtol = 140 took
+4803 and 23037 (82 s). At xtrtol = 70 the ff run got through but the ss run stopped with "timestep too small"
+at 2.906 us, also with the step bound at 0.4 ns, so the bench runs at xtrtol = 35 with the 1 Tohm shunt and
+repeats a stopped run at trtol = 1. The ff stop that the landed bench met at xtrtol = 7 after 50 frames did not
+recur in the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sar_ramp_error
+     - Gain
+     - Offset
+     - Worst after the fit
+     - CPU (min)
+   * - tt
+     - 0.000 LSB
+     - 0.972
+     - 0.92 LSB
+     - 0.59 LSB
+     - 9.0
+   * - ss, 1.08 V, -40 C
+     - 0.000 LSB
+     - 0.972
+     - 0.92 LSB
+     - 0.59 LSB
+     - 7.7
+   * - ff, 1.32 V, 125 C
+     - 0.000 LSB
+     - 0.963
+     - 1.35 LSB
+     - 0.02 LSB
+     - 7.3
+
+These come from ``signoff sim signoff/ravix.toml sar_ramp --corner C`` on the schematic, each in one run. The
+rms left after the fit is below that of ideal quantization on eight steps, so the figure is zero at every
+corner. The ramp misses the CI budget's 5 core-minutes a corner by about half, and its limit is 40 minutes, to
+cover a repeated run.
+
+Power-up
+~~~~~~~~
+
+The power-up bench now stops 1.5 us after the 1 us supply ramp and reads only ports and named nets of the
+modulator (x1, x2, vocm, vbn and vbp), since extraction renames the nets inside the first integrator. Its clock
+source swings to the corner's supply. It also stopped with "timestep too small" at 0.962 us at ss, during the
+ramp, and runs with the same 1 Tohm shunt. At ss, 1.08 V, -40 C (``signoff sim signoff/ravix.toml powerup
+--corner ss_1p08v_m40c``, schematic) powerup_cm is 6.3 mV (x1 6.3 mV, x2 -2.0 mV), within 20 mV of vocm
+0.3 us after the ramp. The run took 11.2 core-minutes (674 s in a hand run of the same deck), against the
+budget's 5, and the bench's limit is 35 minutes.
+
+Converter at more DC levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make converter-levels`` runs the converter bench at tt at the levels in ``CONVERTER_LEVELS`` (by default
+-0.375, -0.25, -0.125, 0.125, 0.25 and 0.375 FS), each in its own folder under ``build/converter-levels``, and
+writes the table below to ``build/converter-levels/table.rst`` with every failure in it. ``make -j2`` takes two
+levels at a time. We ran two levels (``make converter-levels CONVERTER_LEVELS="-0.375 -0.25"``, schematic),
+with the bench at xtrtol = 35 and, at that time, a repeat with the step bound at 0.2 ns instead of the landed
+setting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin_fs
+     - DC error (%FS)
+     - SAR codes
+     - code error (LSB)
+     - CPU (min)
+     - runs
+   * - -0.375
+     - stopped twice, the second time at 1.855 us ("timestep too small")
+     -
+     -
+     -
+     - 2
+   * - -0.250
+     - 0.039
+     - 25 to 39
+     - 0.60
+     - 21.7
+     - 1
+
+The other four levels have not been run.

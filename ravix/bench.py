@@ -144,6 +144,33 @@ def run_ngspice(deck_path, log_path):
     return Run(log=text, seconds=seconds, cpu_seconds=cpu)
 
 
+def run_through(write_deck, deck_path, log_path, settings):
+    """Runs the deck that write_deck(setting) writes, once for each setting in turn until one gets
+    through. Only a stop with "timestep too small" moves on to the next setting, and the log of each
+    stopped run is kept as LOG.attemptN.log. Returns the run, the number of runs and their CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for attempt, setting in enumerate(settings, start=1):
+        write_deck(setting)
+        try:
+            run = run_ngspice(deck_path, log_path)
+        except BenchError as fault:
+            if "timestep too small" not in str(fault).lower() or attempt == len(settings):
+                raise
+            Path(log_path).replace(Path(log_path).with_suffix(f".attempt{attempt}.log"))
+            continue
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return run, attempt, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    raise BenchError("no setting given")
+
+
+def set_control(text, name, value):
+    """Deck text with the control line `set NAME=...` changed to VALUE. The line must occur once."""
+    pattern = re.compile(rf"^set {re.escape(name)}=\S+$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"deck has no single 'set {name}=' line")
+    return pattern.sub(f"set {name}={value}", text)
+
+
 def first_fault(log):
     for line in log.splitlines():
         if any(pattern.search(line) for pattern in LOG_FAULTS):

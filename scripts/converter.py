@@ -6,8 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ravix.bench import (ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
-                         read_measures, run_ngspice, settings_from_environment)
+from ravix.bench import (MEASURE, ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
+                         read_measures, run_through, set_control, settings_from_environment)
 from ravix.recombine import FRAME, dc_error_pct_fs, recombine
 from ravix.sar_check import frame_residues, ideal_codes, worst_code_error
 from ravix.waveform import WaveformError, extract_frames, read_wrdata
@@ -18,6 +18,10 @@ COUNTED = slice(2, 12)    # words 3 to 12
 PERIOD = 50e-9
 POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 
+# Truncation tolerance (xtrtol) and step bound of each run. A run that stops with "timestep too small"
+# is repeated at the landed setting, which is slower but has not stopped at the rows' levels.
+SETTINGS = (("35", "0.25n"), ("7", "0.25n"))
+
 
 def main():
     settings = settings_from_environment()
@@ -26,10 +30,15 @@ def main():
         raise BenchError(f"SAR logic library missing: {COSIM} (make build)")
 
     deck = settings.folder / "converter.sp"
-    deck.write_text(build_deck(TEMPLATE, settings, params=[("vin_fs", f"{vin_fs:g}")]))
     waveform = settings.folder / "converter.txt"
-    waveform.unlink(missing_ok=True)
-    run = run_ngspice(deck, settings.folder / "converter.log")
+
+    def write_deck(setting):
+        xtrtol, bound = setting
+        text = build_deck(TEMPLATE, settings, params=[("vin_fs", f"{vin_fs:g}"), ("step_bound", bound)])
+        deck.write_text(set_control(text, "xtrtol", xtrtol))
+        waveform.unlink(missing_ok=True)
+
+    run, attempts, cpu = run_through(write_deck, deck, settings.folder / "converter.log", SETTINGS)
     check_log(run.log)
 
     # POWER
@@ -64,13 +73,74 @@ def main():
         "vocm_power_uw": 1e3 * parts["vocm_w"],
         "code_min": int(frames.codes[COUNTED].min()),
         "code_max": int(frames.codes[COUNTED].max()),
+        "attempts": attempts,
         "run_seconds": run.seconds,
-        "cpu_seconds": run.cpu_seconds,
+        "cpu_seconds": cpu,
     }
     print(format_figures(figures))
 
 
+# LEVEL TABLE
+def level_result(folder):
+    """One row of the level table from a run folder: figures, or the reason the run gave none."""
+    logs = sorted(Path(folder).rglob("command.log"))
+    if len(logs) != 1:
+        return {"failure": f"{len(logs)} run records in {folder}"}
+    text = logs[0].read_text(errors="replace")
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    needed = ("dc_error_pct_fs", "sar_code_error_lsb", "code_min", "code_max", "cpu_seconds")
+    if all(name in found for name in needed):
+        result = {name: found[name] for name in needed}
+        result["attempts"] = int(found.get("attempts", 1))
+        return result
+    faults = [line.strip() for line in text.splitlines() if line.startswith("converter:")]
+    return {"failure": faults[-1][len("converter:"):].strip() if faults else "no figures in the run record"}
+
+
+def level_table(runs):
+    """reStructuredText table of (level, folder) runs, one row each, failures included."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - vin_fs", "     - DC error (%FS)", "     - SAR codes", "     - code error (LSB)",
+             "     - CPU (min)", "     - runs"]
+    for level, folder in runs:
+        result = level_result(folder)
+        lines.append(f"   * - {float(level):+.3f}")
+        if "failure" in result:
+            lines += [f"     - failed: {result['failure']}", "     -", "     -", "     -", "     -"]
+        else:
+            lines += [f"     - {result['dc_error_pct_fs']:.3f}",
+                      f"     - {int(result['code_min'])} to {int(result['code_max'])}",
+                      f"     - {result['sar_code_error_lsb']:.2f}",
+                      f"     - {result['cpu_seconds'] / 60:.1f}",
+                      f"     - {result['attempts']}"]
+    return "\n".join(lines) + "\n"
+
+
+def table_main(arguments):
+    runs = []
+    for argument in arguments:
+        level, separator, folder = argument.partition("=")
+        if not separator:
+            raise ValueError(f"expected LEVEL=FOLDER, got {argument!r}")
+        float(level)
+        runs.append((level, folder))
+    if not runs:
+        raise ValueError("no runs given")
+    print(level_table(runs), end="")
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["table"]:
+        try:
+            table_main(sys.argv[2:])
+        except (ValueError, OSError) as fault:
+            print(f"converter table: {fault}", file=sys.stderr)
+            sys.exit(1)
+        sys.exit(0)
     try:
         main()
     except (BenchError, WaveformError, ValueError, OSError) as fault:

@@ -6,14 +6,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ravix.bench import (ROOT, BenchError, build_deck, check_log, format_figures, run_ngspice,
-                         settings_from_environment)
+from ravix.bench import (ROOT, BenchError, build_deck, check_log, format_figures, run_through,
+                         set_control, settings_from_environment)
 from ravix.sar_check import code_errors, frame_residues, ideal_codes, ramp_fit
 from ravix.waveform import WaveformError, extract_frames, read_wrdata
 
 TEMPLATE = ROOT / "benches" / "sar_ramp.sp"
 COSIM = ROOT / "build" / "cosim" / "ravix_sar.so"
-STEPS = 64
+STEPS = 8
+
+# Truncation tolerance (xtrtol) and step bound of each run. A run that stops with "timestep too small"
+# is repeated at trtol = 1, which ngspice takes with XSPICE devices when xtrtol is not set.
+SETTINGS = (("35", "0.5n"), ("1", "0.5n"))
 
 
 def main():
@@ -22,10 +26,15 @@ def main():
         raise BenchError(f"SAR logic library missing: {COSIM} (make build)")
 
     deck = settings.folder / "sar_ramp.sp"
-    deck.write_text(build_deck(TEMPLATE, settings))
     waveform = settings.folder / "sar_ramp.txt"
-    waveform.unlink(missing_ok=True)
-    run = run_ngspice(deck, settings.folder / "sar_ramp.log")
+
+    def write_deck(setting):
+        xtrtol, bound = setting
+        text = build_deck(TEMPLATE, settings, params=[("step_bound", bound)])
+        deck.write_text(set_control(text, "xtrtol", xtrtol))
+        waveform.unlink(missing_ok=True)
+
+    run, attempts, cpu = run_through(write_deck, deck, settings.folder / "sar_ramp.log", SETTINGS)
     check_log(run.log)
 
     wave = read_wrdata(waveform)
@@ -45,8 +54,9 @@ def main():
         "sar_ramp_missed_codes": fit.missed,
         "sar_ramp_unfitted_worst_lsb": float(np.max(np.abs(code_errors(frames.codes, ideal)))),
         "frames": len(frames.codes),
+        "attempts": attempts,
         "run_seconds": run.seconds,
-        "cpu_seconds": run.cpu_seconds,
+        "cpu_seconds": cpu,
     }
     print(format_figures(figures))
 

@@ -1,6 +1,6 @@
 import pytest
 
-from ravix.bench import BenchError, build_deck, check_log, read_measures, settings_from_environment
+from ravix.bench import BenchError, build_deck, check_log, read_measures, set_control, settings_from_environment
 
 LOG = """
 Note: Starting dynamic gmin stepping
@@ -107,3 +107,11 @@ def test_clean_log_passes():
 def test_faulty_log_raises(line):
     with pytest.raises(BenchError):
         check_log(LOG + line + "\n")
+
+
+def test_set_control_changes_one_line():
+    text = ".control\nset xtrtol=35\nset wr_vecnames\nrun\n.endc\n"
+    assert set_control(text, "xtrtol", "7") == ".control\nset xtrtol=7\nset wr_vecnames\nrun\n.endc\n"
+    for garbled in (".control\nrun\n.endc\n", ".control\nset xtrtol=35\nset xtrtol=7\n.endc\n"):
+        with pytest.raises(BenchError):
+            set_control(garbled, "xtrtol", "7")

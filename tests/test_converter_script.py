@@ -8,6 +8,9 @@ import pytest
 
 from ravix import ideal
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import converter as converter_script  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "converter.py"
 PERIOD = 50e-9
@@ -30,8 +33,13 @@ vocm_w              =  2.000000e-05 from=  1.225750e-06 to=  5.225750e-06
 """
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import os, shutil, sys
+import os, re, shutil, sys
 source = os.environ["FAKE_SOURCE"]
+stop = os.environ.get("FAKE_STOP_AT_XTRTOL")
+xtrtol = re.findall(r"^set xtrtol=(\\S+)$", open(sys.argv[-1]).read(), re.M)
+if stop and xtrtol and xtrtol[-1] in stop.split():
+    print("doAnalyses: TRAN:  Timestep too small; time = 1.18e-06, timestep = 3.125e-22: cause unrecorded.")
+    sys.exit(1)
 if os.path.exists(os.path.join(source, "converter.txt")):
     shutil.copy(os.path.join(source, "converter.txt"), "converter.txt")
 sys.stdout.write(open(os.path.join(source, "log.txt")).read())
@@ -104,7 +112,10 @@ def bench(tmp_path):
                    SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
                    SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_VIN_FS="0.5")
 
-    def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False):
+    def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False, stop_at=None):
+        environ.pop("FAKE_STOP_AT_XTRTOL", None)
+        if stop_at:
+            environ["FAKE_STOP_AT_XTRTOL"] = stop_at
         (source / "log.txt").write_text(log)
         (source / "converter.txt").unlink(missing_ok=True)
         if wave:
@@ -134,7 +145,29 @@ def test_ideal_converter(bench, tmp_path):
     assert "error" not in result.stdout.replace("_error_", "_")
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert deck[0].startswith("Ravix converter")
-    assert deck[-2:] == [".param vin_fs=0.5", ".end"]
+    assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".end"]
+    assert values["attempts"] == 1
+
+
+def test_timestep_stop_is_run_again_at_landed_tolerance(bench, tmp_path):
+    result = bench(stop_at="35")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 2
+    deck = (tmp_path / "run" / "converter.sp").read_text()
+    assert "\nset xtrtol=7\n" in deck and "set xtrtol=35" not in deck
+    assert "Timestep too small" in (tmp_path / "run" / "converter.attempt1.log").read_text()
+
+    result = bench(stop_at="7")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 1
+    assert "\nset xtrtol=35\n" in (tmp_path / "run" / "converter.sp").read_text()
+
+
+def test_second_timestep_stop_fails(bench):
+    result = bench(stop_at="35 7")
+    assert result.returncode != 0
+    assert "Timestep too small" in result.stderr
+    assert result.stdout == ""
 
 
 @pytest.mark.parametrize("case", ["timestep", "measure", "window", "no wave", "short wave", "cut", "garbled"])
@@ -156,3 +189,32 @@ def test_faults_fail(bench, case):
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
     assert result.stdout == ""
+
+
+# LEVEL TABLE
+def level_record(folder, text):
+    record = folder / "spec" / "converter" / "tt_run"
+    record.mkdir(parents=True)
+    (record / "command.log").write_text(text)
+
+
+def test_level_table_rows_and_failures(tmp_path):
+    level_record(tmp_path / "a", "dc_error_pct_fs = -0.125\nsar_code_error_lsb = 0.61\ncode_min = 12\n"
+                                 "code_max = 47\ncpu_seconds = 540\nattempts = 2\n")
+    level_record(tmp_path / "b", "converter: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.18e-06\n")
+    level_record(tmp_path / "c", "dc_error_pct_fs = 0.5\ncpu_seconds = 60\n")
+    (tmp_path / "d").mkdir()
+    runs = [("-0.375", tmp_path / "a"), ("-0.25", tmp_path / "b"), ("0.125", tmp_path / "c"), ("0.25", tmp_path / "d")]
+    rows = converter_script.level_table(runs).split("   * - ")[2:]
+    assert len(rows) == 4
+    assert rows[0].strip().split("\n     - ") == ["-0.375", "-0.125", "12 to 47", "0.61", "9.0", "2"]
+    assert "failed: ngspice: doAnalyses: TRAN:  Timestep too small" in rows[1]
+    assert "failed: no figures" in rows[2]
+    assert "failed: 0 run records" in rows[3]
+
+
+def test_level_table_command_rejects_garbled_arguments(tmp_path):
+    for arguments in ([], ["0.25"], ["x=" + str(tmp_path)]):
+        result = subprocess.run([sys.executable, str(SCRIPT), "table"] + arguments, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert result.stdout == ""

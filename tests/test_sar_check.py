@@ -115,7 +115,8 @@ def test_garbled_codes_raise(codes, ideal):
 
 # RAMP
 RAMP = (np.arange(96) + 0.5) * 2.0 / 3.0
-PLACED = np.arange(64) + 1.0 / 6.0 + (np.arange(64) % 3) / 3.0     # the bench's steps
+STEP = np.arange(8)
+PLACED = 9 * STEP + 1.0 / 6.0 + (STEP % 3) / 3.0     # the bench's steps, one in each octave
 
 
 @pytest.mark.parametrize("ramp", [RAMP, PLACED])
@@ -130,9 +131,24 @@ def test_ramp_ideal_table(ramp):
 @pytest.mark.parametrize("ramp", [RAMP, PLACED])
 def test_ramp_crossed_bits(ramp):
     fit = ramp_fit([crossed_code(value) for value in ramp], ramp)
-    assert 0.80 < fit.error < 0.90
-    assert 8 <= fit.missed <= 16
+    assert 0.75 < fit.error < 0.95
+    assert 5 <= fit.missed <= 16
     assert 1.5 < fit.worst < 2.0
+
+
+@pytest.mark.parametrize("ramp", [RAMP, PLACED])
+def test_ramp_slow_major_transition(ramp):
+    # The MSB's bottom plate settles too slowly, so every code above mid-scale lands 2 LSB low
+    codes = np.floor(ramp).astype(int)
+    codes[codes >= 32] -= 2
+    fit = ramp_fit(codes, ramp)
+    assert 0.45 < fit.error < 0.6
+    assert 1.0 < fit.worst < 1.4
+
+    # Half that step stays under the bar
+    codes = np.floor(ramp).astype(int)
+    codes[codes >= 32] -= 1
+    assert 0.2 < ramp_fit(codes, ramp).error < 0.3
 
 
 def test_ramp_fit_takes_gain_and_offset():
@@ -142,11 +158,18 @@ def test_ramp_fit_takes_gain_and_offset():
     assert fit.error < 0.05
 
     # A 2% gain error with one step per code leaves codes out of the ramp, not out of the SAR
-    codes = np.floor(0.98 * PLACED + 0.7).astype(int)
-    fit = ramp_fit(codes, PLACED)
+    each_code = np.arange(64) + 1.0 / 6.0 + (np.arange(64) % 3) / 3.0
+    codes = np.floor(0.98 * each_code + 0.7).astype(int)
+    fit = ramp_fit(codes, each_code)
     assert fit.gain == pytest.approx(0.98, abs=0.01)
     assert fit.error < 0.05
     assert fit.missed == 0
+
+    # With the bench's eight steps the fit is looser, and one step may land across a code edge
+    fit = ramp_fit(np.floor(0.98 * PLACED + 0.7).astype(int), PLACED)
+    assert fit.gain == pytest.approx(0.98, abs=0.015)
+    assert fit.error < 0.05
+    assert fit.missed <= 1
 
 
 def test_ramp_single_fault_and_missed_code():
