@@ -125,3 +125,26 @@ Refresh onto x2 during the quantizer strobe
   toward zero.
 - Fix: the second OTA refreshes in p2 and charges its refresh caps in p1, so nothing of the CMFB connects to x2
   during the strobe. The ctrl dummy switches at p1 rise but moves only the common mode.
+
+DC error at ff
+--------------
+
+The first landing gave 0.88 %FS at ff, 1.32 V, 125 C and -0.5 FS against 0.08 %FS at tt, more than the
+first integrator's leak (about 0.08 %FS from 65.7 dB) and the reference drop explain. The present schematic gives
+the same figure: 0.879 %FS (hand run of the converter deck at ff, -0.5 FS, xtrtol = 35, twelve frames, with the
+references, the input and both integrators' nodes recorded). What the run shows:
+
+- The SAR is not the cause. Recombined with the residue x2 - gamma*v1 read from x2 at each p1 fall in place of
+  the SAR codes, the words give 0.892 %FS. The codes differ from that residue by at most 0.54 LSB.
+- The reference drop has the wrong sign. refp - refn averages 0.2989 V over words 3 to 12, 0.36% low, which
+  would make the output 0.18 %FS more negative, while it reads 0.88 %FS less negative.
+- The first integrator's summing nodes sit 0.23 mV apart on average, and x1 averages -0.123 V differential.
+- At tt, 0 FS the loop settles into a period of three frames (codes 25, 30, 35) and the same recombination gives
+  0.000 %FS. At ff the codes wander from 25 to 38, so the mean of ten words carries the states at the ends of the
+  window, and those cancel only if the loop matches the coefficients that F1 and F2 assume.
+
+The cause is open. The next step is the loop model (``ravix/loop.py``) with each integrator's gain curve at ff,
+second integrator included (OTA2 is down to about 50 dB where x2 reaches 0.45 V), to see whether leak in the
+second integrator breaks the cancellation by this much, and a converter run at ff and 0 FS to tell an offset
+from a gain error. That run stopped with "timestep too small" at 2.477 us at xtrtol = 35 and has not been
+repeated at the landed setting.
