@@ -81,6 +81,32 @@ The quantizer kick (residue bench) missed its 1 mV at every crossing (8.1 to 16.
 6.0 mV at 531f0ca), as it does at the locked corners, where it stands in the pending list. It is listed here and
 not kept as a crossing row, because the residue bench costs 6.8 to 9.1 core-minutes a corner.
 
+Two more rows hold the common-mode recovery (``cm_recovery``, outputs kicked to either rail) at 1.08 V and 125 C,
+where the first integrator latched before its CMFB was repaired:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - cm_recovery_hot_low
+     - cm_recovery.cm_recovery_ns
+     - at most 400 ns
+     - ss_1p08v_125c, ff_1p08v_125c, both starts
+   * - cm_error_hot_low
+     - cm_recovery.cm_error_mv
+     - at most 10 mV
+     - ss_1p08v_125c, ff_1p08v_125c, both starts
+
+``cm_recovery`` was added to ``make crossings`` after the two runs below, and was run on its own at every crossing
+(``signoff sim signoff/crossings.toml cm_recovery --corner CORNER``, schematic, after commit 4cf596c). Both
+integrators came back within 20 mV of vocm in 100 to 300 ns from either rail at every crossing. The steady common
+modes missed 10 mV at two crossings: x2 at 16.5 mV at ff, 1.08 V, 125 C, and x1 at -13.7 mV and x2 at -15.4 mV at
+ff, 1.32 V, -40 C. Those stand in the pending list with the row at the locked corners (``cm_error``), and the
+design note gives the cause.
+
 ``signoff run signoff/crossings.toml`` accepts a configuration with no locked limits file of its own. Its lock
 check passes with the note "this configuration includes no locked \*.limits.toml, so its limits are its own", and
 the benches that no row uses are reported as "not run, as no row uses them".

@@ -148,3 +148,8 @@ second integrator included (OTA2 is down to about 50 dB where x2 reaches 0.45 V)
 second integrator breaks the cancellation by this much, and a converter run at ff and 0 FS to tell an offset
 from a gain error. That run stopped with "timestep too small" at 2.477 us at xtrtol = 35 and has not been
 repeated at the landed setting.
+
+The CI run of the tree with the repaired CMFBs gives 0.29 %FS at ff, 1.32 V, 125 C and -0.5 FS, and 0.04 %FS at
+0 FS, inside the 0.4 %FS we aimed at. Between the two runs both OTAs' CMFBs changed (control stage, refresh
+switches, the second OTA's refresh phase and mirror), the first integrator became its extraction, and the
+deck's tolerances changed, so the earlier error followed one of those, but no run has isolated which.
