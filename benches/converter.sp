@@ -59,10 +59,10 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 .option rshunt=1e12
 
 .control
-* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. Three quarters of the steps fall on
-* the logic edges of the clock generator, the SAR logic and the comparators, so the truncation tolerance
-* is five times the usual 7, while reltol=1e-4 still sets the Newton accuracy that the loop needs.
-set xtrtol=35
+* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. 7 is the usual value. At 35 the runs
+* were twice as fast but stopped with "timestep too small" where the clock generator's RC-delayed
+* inverters switch.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)

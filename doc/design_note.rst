@@ -756,3 +756,12 @@ setting:
      - 1
 
 The other four levels have not been run.
+
+In the first whole CI run of this tree, with eight runs sharing the cores, a converter run at xtrtol = 35 cost
+39 to 40 core-minutes, and all three typical points stopped with "timestep too small" (at 0.59, 1.54 and
+2.69 us) and reran at xtrtol = 7, which took them to 66 to 72 core-minutes, and the ff, +0.5 FS point did the same.
+The converter therefore runs at xtrtol = 7 alone, about 40 core-minutes a run under that load, with a time limit
+of 115 minutes. That is four times the converter budget of 10 core-minutes, and the whole CI run stays far above
+its 210 core-minutes. The stops all fall where an RC-delayed inverter of the clock generator switches, so
+sharper switching there is the next step.
+

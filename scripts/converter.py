@@ -18,9 +18,10 @@ COUNTED = slice(2, 12)    # words 3 to 12
 PERIOD = 50e-9
 POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 
-# Truncation tolerance (xtrtol) and step bound of each run. A run that stops with "timestep too small"
-# is repeated at the landed setting, which is slower but has not stopped at the rows' levels.
-SETTINGS = (("35", "0.25n"), ("7", "0.25n"))
+# Truncation tolerance (xtrtol) and step bound of each run. xtrtol = 35 ran about twice as fast, but it
+# stopped with "timestep too small" at all three typical points of a CI run, and the rerun made those the
+# longest runs of CI, so every run takes the landed setting.
+SETTINGS = (("7", "0.25n"),)
 
 
 def main():

@@ -149,18 +149,16 @@ def test_ideal_converter(bench, tmp_path):
     assert values["attempts"] == 1
 
 
-def test_timestep_stop_is_run_again_at_landed_tolerance(bench, tmp_path):
+def test_every_run_takes_the_landed_tolerance(bench, tmp_path):
     result = bench(stop_at="35")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 2
+    assert figures(result.stdout)["attempts"] == 1
     deck = (tmp_path / "run" / "converter.sp").read_text()
     assert "\nset xtrtol=7\n" in deck and "set xtrtol=35" not in deck
-    assert "Timestep too small" in (tmp_path / "run" / "converter.attempt1.log").read_text()
 
     result = bench(stop_at="7")
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 1
-    assert "\nset xtrtol=35\n" in (tmp_path / "run" / "converter.sp").read_text()
+    assert result.returncode != 0
+    assert "Timestep too small" in result.stderr
 
 
 def test_second_timestep_stop_fails(bench):

@@ -69,7 +69,8 @@ with "timestep too small" at the faster setting and reran at the landed one, 66 
 longest runs. The nine runs alone take over 400 core-minutes, so this CI cannot finish within 120 minutes on a
 2-core machine. The SAR ramp costs 7 to 9 core-minutes a corner and power-up 11. `doc/design_note.rst`
 (Simulation time) has the measurements; the stops all fall where an RC-delayed inverter of the clock generator
-switches, and that is where the next saving lies.
+switches, and that is where the next saving lies. After that run the converter takes the landed setting
+(xtrtol = 7) from the start, about 40 core-minutes a run under that load, with a time limit of 115 minutes.
 
 ## Commands
 
