@@ -16,8 +16,8 @@ The design targets 66 dB SNDR at -6 dBFS from 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Figures from a whole `.ci/run` on a clean clone of this tree on 2026-12-21 (the three configurations in
-`signoff/`). The first integrator is drawn: its rows are judged on the extraction of `ravix_int1` (capacitance
+Figures from a whole `.ci/run` on a clean clone of commit 488d198 on 2026-12-21 (the three configurations in
+`signoff/`); later commits changed the converter's tolerance, the docs and no circuit. The first integrator is drawn: its rows are judged on the extraction of `ravix_int1` (capacitance
 only), and every deck that places it runs on that extraction. The other blocks are schematics with estimated wire
 loads. The worst corner and level are named; the crossing corners are in `signoff/crossings.toml`.
 
