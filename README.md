@@ -70,7 +70,9 @@ longest runs. The nine runs alone take over 400 core-minutes, so this CI cannot 
 2-core machine. The SAR ramp costs 7 to 9 core-minutes a corner and power-up 11. `doc/design_note.rst`
 (Simulation time) has the measurements; the stops all fall where an RC-delayed inverter of the clock generator
 switches, and that is where the next saving lies. After that run the converter takes the landed setting
-(xtrtol = 7) from the start, about 40 core-minutes a run under that load, with a time limit of 115 minutes.
+(xtrtol = 7) from the start, about 40 core-minutes a run under that load, with a time limit of 115 minutes. CI
+now starts two sign-off jobs more than the machine has cores, so the ninth converter run no longer waits for the
+first eight.
 
 ## Commands
 
