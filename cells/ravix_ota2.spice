@@ -38,7 +38,7 @@ XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
 XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
-XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's
+XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 17 mV into triode at ss, -40 C (design note)
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 1:1 mirror
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined
@@ -53,6 +53,7 @@ XCSP outp ctrl cap_cmim w=8.165u l=8.165u   ; 100 fF sense
 XCSN outn ctrl cap_cmim w=8.165u l=8.165u
 XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh, as large as the sense
 XCRN tn bn cap_cmim w=8.165u l=8.165u
+* The output-side switches are 2 um so the refresh settles within its budget at ss, 1.08 V, 125 C.
 XS1 tp p2 outp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XS2 bp p2 ctrl vss sg13_lv_nmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XS3 tn p2 outn vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -33,8 +33,14 @@ def sar_convert(residue, bits=SAR_BITS):
     return code
 
 
-def run_loop(u, x1_start=0.0, x2_start=0.0, bits=SAR_BITS):
-    """Runs the loop over the per-cycle input u (loop units); frame k starts at cycle 8k."""
+def ideal_update(state1, state2, u, bit):
+    """x1[n+1] = x1[n] + a1 (u[n] - v1[n]), x2[n+1] = x2[n] + a2 x1[n] - b2 v1[n]"""
+    return state1 + A1 * (u - bit), state2 + A2 * state1 - B2 * bit
+
+
+def run_loop(u, x1_start=0.0, x2_start=0.0, bits=SAR_BITS, update=ideal_update):
+    """Runs the loop over the per-cycle input u (loop units); frame k starts at cycle 8k. update gives
+    the integrators' next states from their states, the input and the quantizer level."""
     u = np.asarray(u, dtype=float)
     cycles = len(u)
     v1 = np.empty(cycles)
@@ -57,7 +63,7 @@ def run_loop(u, x1_start=0.0, x2_start=0.0, bits=SAR_BITS):
             residue.append(r)
             codes.append(sar_convert(r, bits))
 
-        state1, state2 = state1 + A1 * (u[n] - bit), state2 + A2 * state1 - B2 * bit
+        state1, state2 = update(state1, state2, u[n], bit)
 
     frames = len(codes)
     return LoopRun(v1=v1, x1=x1, x2=x2, residue=np.array(residue), codes=np.array(codes, dtype=int),

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ravix.ideal import A1, A2, B2, GAMMA, SAR_BITS, LoopRun, sar_convert
+from ravix import ideal
+from ravix.ideal import A1, A2, B2, SAR_BITS
 from ravix.recombine import BAND, FRAME, FS_OUT, FULL_SCALE, _blackman_harris, recombine, sndr_db
 
 VR = 0.30                            # V, differential full scale
@@ -91,32 +92,14 @@ def run_loop(u, gain1, gain2, x1_start=1e-3, x2_start=0.0, bits=SAR_BITS):
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
         raise ValueError("input must be a non-empty finite sequence")
-    cycles = len(u)
-    v1 = np.empty(cycles)
-    x1 = np.empty(cycles)
-    x2 = np.empty(cycles)
-    residue, codes = [], []
-    state1, state2 = x1_start, x2_start
 
-    for n in range(cycles):
-        x1[n], x2[n] = state1, state2
-
-        bit = 0.5 if state2 > 0.0 else -0.5
-        v1[n] = bit
-
-        if n % FRAME == 0:
-            r = state2 - GAMMA * bit
-            residue.append(r)
-            codes.append(sar_convert(r, bits))
-
+    def leaky_update(state1, state2, u_now, bit):
         pole1, charge1 = integrator_terms(gain1.gain(state1 * VOLTS_PER_UNIT), A1)
         pole2, charge2 = integrator_terms(gain2.gain(state2 * VOLTS_PER_UNIT), A2 + B2)
-        state1, state2 = (pole1 * state1 + charge1 * A1 * (u[n] - bit),
-                          pole2 * state2 + charge2 * (A2 * state1 - B2 * bit))
+        return (pole1 * state1 + charge1 * A1 * (u_now - bit),
+                pole2 * state2 + charge2 * (A2 * state1 - B2 * bit))
 
-    frames = len(codes)
-    return LoopRun(v1=v1, x1=x1, x2=x2, residue=np.array(residue), codes=np.array(codes, dtype=int),
-                   cycle0=np.arange(frames) * FRAME)
+    return ideal.run_loop(u, x1_start, x2_start, bits, update=leaky_update)
 
 
 def harmonics_dbc(words, signal_bin, orders=(2, 3, 4, 5), fs=FS_OUT, band=BAND, lobe=4):

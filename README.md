@@ -46,7 +46,7 @@ loads. The worst corner and level are named; the crossing corners are in `signof
 | Quantizer input kick at the strobe (`quantizer_kick`) | at most 1 mV | 5.6 mV (missed) | ss, 1.08 V, -40 C | schematic |
 | SAR ramp error beyond quantization (`sar_ramp_error`) | at most 0.3 LSB | 0 LSB | every corner | schematic |
 | Clock non-overlap, quantizer and SAR comparator decision | 1 ns, 5 ns, 10 ns | 1.40 ns, 1.65 ns, 2.78 ns | worst corner each | schematic |
-| First-integrator noise, -6 dBFS (`int1_noise_snr`) | at least 73.4 dB | 69.6 dB (missed) | ff, 1.32 V, 125 C | extracted, estimate from .noise |
+| First-integrator noise, -6 dBFS (`int1_noise_snr`) | at least 73.4 dB | 70.0 dB (missed) | ff, 1.32 V, 125 C | extracted, estimate from .noise |
 | Offsets over 20 seeds (`int1_offset`, `quantizer_offset`, `sarcomp_offset`) | 0.5 %FS, 18 mV, 9 mV | 0.55 %FS, 25.2 mV, 13.3 mV (missed) | ss (tt and ff miss too); ff; ff | extracted (integrator), schematic |
 | Drawn core: DRC, LVS, settling on its extraction (`signoff/int1.toml`) | 0 errors, match, 0.1 % | 0, match, 0.038 % | ss, 1.08 V, -40 C | extracted |
 | Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.5 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic |
