@@ -1,23 +1,23 @@
 .subckt ravix_ota1 vdd vss inp inn outp outn vocm vbn vbp p1 p2
 
 * FOLDED-CASCODE INPUT STAGE
-XMT tail vp2 vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=28.8p ad=28.8p ps=192.6u pd=192.6u   ; 160 uA, wide to stay saturated at 1.08 V and 125 C
-XM1 fp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=40 as=48p ad=48p ps=320.6u pd=320.6u   ; near weak inversion for gm/Id
-XM2 fn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=40 as=48p ad=48p ps=320.6u pd=320.6u
-XM3 fp vn2 vss vss sg13_lv_nmos w=136u l=2u ng=34 as=40.8p ad=40.8p ps=272.6u pd=272.6u   ; 130 uA, wide for Vdsat at ff
-XM4 fn vn2 vss vss sg13_lv_nmos w=136u l=2u ng=34 as=40.8p ad=40.8p ps=272.6u pd=272.6u
-XM3C xp vnc fp vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u
-XM4C xn vnc fn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u
+XMT tail vp2 vdd vdd sg13_lv_pmos w=96u l=2u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u   ; 160 uA, wide to stay saturated at 1.08 V and 125 C
+XM1 fp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=48p ad=48p ps=320.6u pd=320.6u   ; near weak inversion for gm/Id
+XM2 fn inn tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
+XM3 fp vn2 vss vss sg13_lv_nmos w=136u l=2u ng=14 as=40.8p ad=40.8p ps=272.6u pd=272.6u   ; 130 uA, wide for Vdsat at ff
+XM4 fn vn2 vss vss sg13_lv_nmos w=136u l=2u ng=14 as=40.8p ad=40.8p ps=272.6u pd=272.6u
+XM3C xp vnc fp vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
+XM4C xn vnc fn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 XMTP xp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA fixed part of the fold load
 XMTN xn vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMSP xp cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; 40 uA CMFB share, twice the MNC current
 XMSN xn cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * OUTPUT STAGE
-XM5 outp xp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30 as=36p ad=36p ps=240.6u pd=240.6u
-XM6 outn xn vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30 as=36p ad=36p ps=240.6u pd=240.6u
-XM7 outp vn2 vss vss sg13_lv_nmos w=200u l=2u ng=50 as=60p ad=60p ps=400.6u pd=400.6u   ; 190 uA
-XM8 outn vn2 vss vss sg13_lv_nmos w=200u l=2u ng=50 as=60p ad=60p ps=400.6u pd=400.6u
+XM5 outp xp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=36p ad=36p ps=240.6u pd=240.6u
+XM6 outn xn vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=36p ad=36p ps=240.6u pd=240.6u
+XM7 outp vn2 vss vss sg13_lv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=400.6u pd=400.6u   ; 190 uA
+XM8 outn vn2 vss vss sg13_lv_nmos w=200u l=2u ng=20 as=60p ad=60p ps=400.6u pd=400.6u
 
 * The sinks must pull the falling output as fast as the PMOS pushes the rising one. With less than
 * about 190 uA the output common mode jumps by 100 mV during the step and the integrator overshoots.
@@ -30,18 +30,18 @@ XCCN zn outn cap_cmim w=29.44u l=29.44u
 
 * LOCAL BIAS
 XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10.4u l=2u ng=3 as=3.12p ad=3.12p ps=21.4u pd=21.4u
+XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10.4u l=2u ng=1 as=3.12p ad=3.12p ps=21.4u pd=21.4u
 XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
 XMPR vcmr vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; MNC's size, so vcmr sits below the switch limit when cold
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; MNC's size, so vcmr sits below the switch limit when cold
 XMNP2 vp2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
 XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
-XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
-XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 16 mV into triode at ss, -40 C (design note)
+XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
+XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 16 mV into triode at ss, -40 C (design note)
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined

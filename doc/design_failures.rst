@@ -153,3 +153,21 @@ The CI run of the tree with the repaired CMFBs gives 0.29 %FS at ff, 1.32 V, 125
 0 FS, inside the 0.4 %FS we aimed at. Between the two runs both OTAs' CMFBs changed (control stage, refresh
 switches, the second OTA's refresh phase and mirror), the first integrator became its extraction, and the
 deck's tolerances changed, so the earlier error followed one of those, but no run has isolated which.
+
+Finger width and mirror ratio
+-----------------------------
+
+The extracted first OTA had 401 transistors, one a finger, which made it half of every converter step's device
+evaluations. Drawing the large devices in fewer, wider fingers (up to 12.5 um where the references stay at 3.5 to
+6 um) took the device count to 190, DRC and LVS clean, but ota1_ac at ff, 1.32 V, 125 C on the schematic gave
+60.7 dB of gain against 66.3 dB, 1633 uA against 1322 uA and an output common mode 77 mV higher
+(``signoff sim signoff/ravix.toml ota1_ac --corner ff_1p32v_125c --schematic``, both trees).
+
+- Cause: in the kit's model the threshold depends on finger width, so a mirror whose fingers differ from its
+  reference's does not copy the current in the ratio of the total widths. The vn2 sinks had 11 to 12.5 um fingers
+  against XMNB2's 3.5 um.
+- Fix: every mirror's fingers are as wide as its reference's: XMNB2 became one 10.4 um finger and the vn2 sinks
+  9.7 to 10 um fingers, XMT took XMPP2's 6 um, and the CMFB pair kept XMPD's 4 um. The same run then gave 66.5 dB,
+  1295 uA and 0.286 V. The OTA has 208 transistors extracted.
+- A first try at wider fingers also failed DRC on LU.a and LU.b, where rows with many buses put the far end of a
+  10 um finger more than 20 um from the tap; those rows keep 5 to 6 um fingers.

@@ -59,9 +59,16 @@ The OTA rows, from the pins up:
 Matching
 ~~~~~~~~
 
-- The input pair is interdigitated as ABBAABBA in units of 10 fingers.
+- The input pair is interdigitated as ABBAABBA in units of 4 fingers of 10 um.
 - The fold sinks (XM3, XM4) and output sinks (XM7, XM8) are cross-coupled over two rows (AB above BA), in units of
-  17 and 25 fingers. XM5 and XM6 are ABBA in units of 15 fingers, and the CMFB pair XMSP and XMSN ABBA in units of 2.
+  7 fingers of 9.7 um and 10 fingers of 10 um. XM5 and XM6 are ABBA in units of 8 fingers of 7.5 um, and the CMFB
+  pair XMSP and XMSN ABBA in units of 2 fingers of 4 um.
+- A mirror's fingers are as wide as its reference's: the vn2 sinks (XM3, XM4, XM7, XM8) about 10 um like XMNB2,
+  the tail XMT 6 um like XMPP2, the CMFB pair 4 um like XMPD, and XMNC like its replica XMNR (5 um). In the kit's
+  model the threshold depends on finger width, so a mirror drawn in wider fingers than its reference carries a
+  different ratio (doc/design_failures.rst, Finger width and mirror ratio).
+- Fingers are at most 10 um wide where a row carries few nets and 5 to 6 um where it carries many, so that every
+  part of the active area lies within 20 um of its row's tap (LU.a, LU.b).
 - The 28 unit capacitors (18.2 um squares) form a 4 by 7 common-centroid array. Its last two rows are the first two
   turned by 180 degrees, so every group has its centroid at the centre of the array. A ring of 26 dummies with both
   plates on vss surrounds it. LVS drops the dummies as shorted devices, and they stay in the extracted netlist as

@@ -5,36 +5,36 @@ import klayout.db as db
 # Device, length, total width, fingers and nets, as in the schematics. Nets are d g s b for MOS,
 # top bottom for capacitors and the two ends for resistors.
 OTA1 = {
-    "XMT": ("pmos", "2u", "96u", 24, "tail vp2 vdd vdd"),
-    "XM1": ("pmos", "0.5u", "160u", 40, "fp inp tail tail"),
-    "XM2": ("pmos", "0.5u", "160u", 40, "fn inn tail tail"),
-    "XM3": ("nmos", "2u", "136u", 34, "fp vn2 vss vss"),
-    "XM4": ("nmos", "2u", "136u", 34, "fn vn2 vss vss"),
-    "XM3C": ("nmos", "1u", "20u", 5, "xp vnc fp vss"),
-    "XM4C": ("nmos", "1u", "20u", 5, "xn vnc fn vss"),
+    "XMT": ("pmos", "2u", "96u", 16, "tail vp2 vdd vdd"),
+    "XM1": ("pmos", "0.5u", "160u", 16, "fp inp tail tail"),
+    "XM2": ("pmos", "0.5u", "160u", 16, "fn inn tail tail"),
+    "XM3": ("nmos", "2u", "136u", 14, "fp vn2 vss vss"),
+    "XM4": ("nmos", "2u", "136u", 14, "fn vn2 vss vss"),
+    "XM3C": ("nmos", "1u", "20u", 4, "xp vnc fp vss"),
+    "XM4C": ("nmos", "1u", "20u", 4, "xn vnc fn vss"),
     "XMTP": ("pmos", "1u", "4u", 1, "xp vbp vdd vdd"),
     "XMTN": ("pmos", "1u", "4u", 1, "xn vbp vdd vdd"),
     "XMSP": ("pmos", "1u", "16u", 4, "xp cmp vdd vdd"),
     "XMSN": ("pmos", "1u", "16u", 4, "xn cmp vdd vdd"),
-    "XM5": ("pmos", "0.5u", "120u", 30, "outp xp vdd vdd"),
-    "XM6": ("pmos", "0.5u", "120u", 30, "outn xn vdd vdd"),
-    "XM7": ("nmos", "2u", "200u", 50, "outp vn2 vss vss"),
-    "XM8": ("nmos", "2u", "200u", 50, "outn vn2 vss vss"),
+    "XM5": ("pmos", "0.5u", "120u", 16, "outp xp vdd vdd"),
+    "XM6": ("pmos", "0.5u", "120u", 16, "outn xn vdd vdd"),
+    "XM7": ("nmos", "2u", "200u", 20, "outp vn2 vss vss"),
+    "XM8": ("nmos", "2u", "200u", 20, "outn vn2 vss vss"),
     "XRZP": ("rppd", "5u", "1u", 1, "xp zp"),
     "XRZN": ("rppd", "5u", "1u", 1, "xn zn"),
     "XCCP": ("cmim", "29.44u", "29.44u", 1, "zp outp"),
     "XCCN": ("cmim", "29.44u", "29.44u", 1, "zn outn"),
     "XMPB2": ("pmos", "1u", "4u", 1, "vn2 vbp vdd vdd"),
-    "XMNB2": ("nmos", "2u", "10.4u", 3, "vn2 vn2 vss vss"),
+    "XMNB2": ("nmos", "2u", "10.4u", 1, "vn2 vn2 vss vss"),
     "XMPB": ("pmos", "1u", "4u", 1, "vnc vbp vdd vdd"),
     "XMNB": ("nmos", "1u", "4u", 1, "vnc vnc nb vss"),
     "XMNBS": ("nmos", "2u", "8u", 2, "nb nb vss vss"),
     "XMPR": ("pmos", "1u", "8u", 2, "vcmr vbp vdd vdd"),
-    "XMNR": ("nmos", "2u", "40u", 10, "vcmr vcmr vss vss"),
+    "XMNR": ("nmos", "2u", "40u", 8, "vcmr vcmr vss vss"),
     "XMNP2": ("nmos", "1u", "2u", 1, "vp2 vbn vss vss"),
     "XMPP2": ("pmos", "2u", "6u", 1, "vp2 vp2 vdd vdd"),
-    "XMNC": ("nmos", "2u", "40u", 10, "cn ctrl vss vss"),
-    "XMNCC": ("nmos", "1u", "20u", 5, "cmp vnc cn vss"),
+    "XMNC": ("nmos", "2u", "40u", 8, "cn ctrl vss vss"),
+    "XMNCC": ("nmos", "1u", "20u", 4, "cmp vnc cn vss"),
     "XMPD": ("pmos", "1u", "8u", 2, "cmp cmp vdd vdd"),
     "XML": ("nmos", "20u", "0.15u", 1, "ctrl vnc vcmr vss"),
     "XCSP": ("cmim", "8.165u", "8.165u", 1, "outp ctrl"),
@@ -379,27 +379,27 @@ def draw_ota(layout):
     t = OTA1
 
     # Input pair, common centroid in its own well
-    block.mos_row(t, [("XM1", 10), ("XM2", 10), ("XM2", 10), ("XM1", 10),
-                      ("XM2", 10), ("XM1", 10), ("XM1", 10), ("XM2", 10)], "pmos", "tail")
+    block.mos_row(t, [("XM1", 4), ("XM2", 4), ("XM2", 4), ("XM1", 4),
+                      ("XM2", 4), ("XM1", 4), ("XM1", 4), ("XM2", 4)], "pmos", "tail")
 
     # Fold sinks, cross-coupled over two rows
-    block.mos_row(t, [("XM3", 17), ("XM4", 17), ("XMNB2", 3)], "nmos", "vss")
-    block.mos_row(t, [("XM4", 17), ("XM3", 17), ("XMNBS", 2)], "nmos", "vss")
+    block.mos_row(t, [("XM3", 7), ("XM4", 7), ("XMNB2", 1)], "nmos", "vss")
+    block.mos_row(t, [("XM4", 7), ("XM3", 7), ("XMNBS", 2)], "nmos", "vss")
 
     # Output sinks, cross-coupled over two rows
-    block.mos_row(t, [("XM7", 25), ("XM8", 25)], "nmos", "vss")
-    block.mos_row(t, [("XM8", 25), ("XM7", 25)], "nmos", "vss")
+    block.mos_row(t, [("XM7", 10), ("XM8", 10)], "nmos", "vss")
+    block.mos_row(t, [("XM8", 10), ("XM7", 10)], "nmos", "vss")
 
     # Cascodes, zero resistors and bias
-    block.mos_row(t, [("XM3C", 5), ("XM4C", 5), ("XMNB", 1), ("XMNP2", 1), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
+    block.mos_row(t, [("XM3C", 4), ("XM4C", 4), ("XMNB", 1), ("XMNP2", 1), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
 
     # PMOS loads, output drivers and bias
-    block.mos_row(t, [("XMT", 24), ("XM5", 15), ("XM6", 15), ("XM6", 15), ("XM5", 15),
+    block.mos_row(t, [("XMT", 16), ("XM5", 8), ("XM6", 8), ("XM6", 8), ("XM5", 8),
                       ("XMTP", 1), ("XMTN", 1), ("XMPB2", 1), ("XMPB", 1), ("XMPP2", 1)], "pmos", "vdd")
 
     # CMFB
     block.mos_row(t, [("XMSP", 2), ("XMSN", 2), ("XMSN", 2), ("XMSP", 2), ("XMPD", 2), ("XMPR", 2)], "pmos", "vdd")
-    block.mos_row(t, [("XMNC", 10), ("XMNR", 10), ("XMNCC", 5), ("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)]
+    block.mos_row(t, [("XMNC", 8), ("XMNR", 8), ("XMNCC", 4), ("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)]
                   + [("XDC", 1)], "nmos", "vss")
 
     # Miller and CMFB capacitors
