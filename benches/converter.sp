@@ -1,7 +1,7 @@
 Ravix converter on transistors at one DC input
 .param vin_fs=0
 .param frames=12
-.param step_bound=0.25n
+.param step_bound=0.5n
 .include $ROOT/levels/ravix_modulator.spice
 .include $ROOT/levels/ravix_sar_logic.spice
 
@@ -55,14 +55,14 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 .tran 0.25n {425n + frames*400n + 10n} 0 {step_bound} uic
 
 * A 1 Tohm shunt on every node took runs past stops with "timestep too small" where an RC-delayed
-* inverter of the clock generator switches. It leaks 0.3 pA at 0.3 V.
-.option rshunt=1e12
+* inverter of the clock generator switches. It leaks 0.3 pA at 0.3 V. The integration method is the
+* bench script's setting: the trapezoidal rule at xtrtol = 35 took half the Newton iterations of Gear at 7
+* and gave the same codes (design note, Simulation time).
+.option rshunt=1e12 method=trap
 
 .control
-* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. 7 is the usual value. At 35 the runs
-* were twice as fast but stopped with "timestep too small" where the clock generator's RC-delayed
-* inverters switch.
-set xtrtol=7
+* XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. The bench script sets it for each run.
+set xtrtol=35
 set wr_singlescale
 set wr_vecnames
 save clk v1 frame code5 code4 code3 code2 code1 code0 p1 en0 v(xmod.x2p) v(xmod.x2n)

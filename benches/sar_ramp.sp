@@ -70,14 +70,16 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 * operating point does not converge at ss and -40 C.
 .ic v(cmp)=0 v(cmpb)={vdd}
 
-* 1 Tohm on every node, as in the converter bench (0.3 pA at 0.3 V)
-.option rshunt=1e12
+* 1 Tohm on every node, as in the converter bench (0.3 pA at 0.3 V). The integration method is the bench
+* script's setting.
+.option rshunt=1e12 method=trap
 .tran 0.5n {steps*tframe + 240n} 0 {step_bound} uic
 
 .control
 * XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. The steps go to the logic edges of
 * the clock generator, the array's switches, the SAR logic and the comparator, so the bench script runs
-* first with a wide truncation tolerance and repeats a run that stops with "timestep too small" at 1.
+* first with a wide truncation tolerance and repeats a run that stops with "timestep too small" at
+* tighter settings.
 set xtrtol=35
 set wr_singlescale
 set wr_vecnames

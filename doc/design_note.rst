@@ -662,6 +662,105 @@ With reltol = 1e-3 the loop did not collapse in 1.6 us with the sparse solver, a
 With KLU the run stopped at 0.988 us at the qclk fall, with x2 still in its swing, so in our runs the looser
 tolerance first showed as a stop at a clock-generator edge and not as a latched first integrator.
 
+Extracted first OTA, integration method and stops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first integrator on its extraction the converter deck evaluated 863 MOS transistors, 401 of them the
+first OTA's fingers, and took 9.8 ms a Newton iteration where the schematic had taken 4 to 6. CI at
+xtrtol = 7 then cost 40 to 45 core-minutes a converter run and about 720 core-minutes in all, and one run (ss,
+0 FS) stopped with "timestep too small" at 1.89247 us. A hand run of that run's deck here stopped at the same
+time, so the stops are repeatable for a given deck and setting and not caused by the machine.
+
+Drawing the OTA's large devices in wider fingers took its extraction to 208 transistors (the finger widths
+follow the mirrors' references; design failures, Finger width and mirror ratio) and a Newton iteration to
+about 7 ms. We measured the settings on the first 1.025 us of the tt, 0 FS deck (ngspice by hand on the deck
+that ``signoff sim`` wrote, several runs sharing the machine, so the iteration counts are the figures to
+compare):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Accepted points
+     - Rejected
+     - Iterations
+     - Result
+   * - Gear, xtrtol 7, bound 0.25 ns (401 fingers)
+     - 13934
+     - 4885
+     - 67461
+     - through, 659 s alone
+   * - Gear, xtrtol 7, bound 1 ns
+     - 12096
+     - 5079
+     - 65529
+     - through
+   * - Gear, xtrtol 140, bound 0.25 ns
+     - 5770
+     - 1007
+     - 29977
+     - through
+   * - Gear, xtrtol 140, bound 1 ns (208 fingers)
+     - 3305
+     - 1133
+     - 27186
+     - through
+   * - Gear, xtrtol 140, bound 2 ns or 5 ns
+     -
+     -
+     -
+     - stopped at 0.137 and 0.236 us
+   * - trapezoidal, xtrtol 140, bound 2 ns
+     -
+     -
+     - 14176
+     - through; whole runs stopped at 1.638 us (tt) and 1.791 us (ss)
+
+Above about 0.25 ns the step bound hardly changes the iterations: at the wider steps Newton takes six
+iterations a point instead of four. At xtrtol = 140 and a 0.25 ns bound the points fall four a nanosecond
+between the edges and in bursts at the clock edges, the p1 and p2 delays and the qclk fall.
+
+Every stop had the step cut to about 1e-21 s with no node named, and every one that we opened fell where an
+RC-delayed inverter of the clock generator switches: the last accepted step of a stop at 0.378 us (Gear,
+xtrtol 140, bound 0.25 ns) moved the p1 delay inverter's output by 0.29 V in 0.21 ns, and a stop at 0.137 us
+fell on the qclk delay inverter. What we tried, each on the shortest deck that stopped:
+
+- 20, 100 and 300 fF on the five delay inverters' outputs, to slow them: stopped at 0.34 to 0.70 us.
+- Ideal resistors in place of the rppd ones, to rule out the resistor model: through 1.025 us, but whole runs
+  stopped at 1.387 us (tt) and 2.139 us (ss).
+- Transmission gates of long transistors in place of the resistors: stopped at 0.286 us.
+- The quantizer clocked from the bench's clock instead of qclk: stopped at the qclk fall all the same.
+- No XSPICE device (the SAR logic replaced by sources, trtol = 140): stopped at 0.937 us with Newton failing
+  on vdd.
+
+None of these is in the cells. The clock generator keeps its poly resistors, which hold its delays within
+1.4 to 2.1 ns (gap) and 8 to 13 ns (qclk) over the corners, where the transistor versions spread further.
+
+Whole runs at tt and at ss, 1.08 V, -40 C, 0 FS (208 fingers, four to eight runs sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss
+   * - trapezoidal, xtrtol 140, bound 2 ns
+     - stopped at 0.987 us
+     - stopped at 0.182 us
+   * - Gear, xtrtol 140, bound 0.25 ns
+     - stopped at 0.378 us
+     - through, 143218 iterations, -0.020 %FS
+   * - trapezoidal, xtrtol 35, bound 0.5 ns
+     - through, 161694 iterations, 0.039 %FS, code error 0.38 LSB
+     - through, 153913 iterations, -0.020 %FS, code error 0.42 LSB
+
+The trapezoidal run at ss gave the same ten SAR codes as the Gear run there. The bench therefore runs
+the trapezoidal rule at xtrtol = 35 with a 0.5 ns bound, about 160000 iterations or 19 core-minutes alone and
+26 with eight runs sharing the cores. It repeats a stopped run with the trapezoidal rule at xtrtol = 20 and a
+0.4 ns bound, and then with Gear at xtrtol = 7 and a 0.25 ns bound. Gear at xtrtol = 35 and a 0.5 ns bound is
+no fallback: at tt it took 389356 iterations to 4.288 us and stopped there. That is still about twice the 10 core-minutes a run that the CI budget allows, and nine runs
+take more than the whole budget of 210 core-minutes.
+
 SAR ramp
 ~~~~~~~~
 

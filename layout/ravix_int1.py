@@ -25,7 +25,7 @@ OTA1 = {
     "XCCP": ("cmim", "29.44u", "29.44u", 1, "zp outp"),
     "XCCN": ("cmim", "29.44u", "29.44u", 1, "zn outn"),
     "XMPB2": ("pmos", "1u", "4u", 1, "vn2 vbp vdd vdd"),
-    "XMNB2": ("nmos", "2u", "10.4u", 1, "vn2 vn2 vss vss"),
+    "XMNB2": ("nmos", "2u", "10u", 1, "vn2 vn2 vss vss"),
     "XMPB": ("pmos", "1u", "4u", 1, "vnc vbp vdd vdd"),
     "XMNB": ("nmos", "1u", "4u", 1, "vnc vnc nb vss"),
     "XMNBS": ("nmos", "2u", "8u", 2, "nb nb vss vss"),

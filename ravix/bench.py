@@ -171,6 +171,14 @@ def set_control(text, name, value):
     return pattern.sub(f"set {name}={value}", text)
 
 
+def set_method(text, method):
+    """Deck text with the integration method of its one `.option rshunt=... method=...` line set to METHOD."""
+    pattern = re.compile(r"^(\.option rshunt=\S+ method=)\S+$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("deck has no single '.option rshunt=... method=' line")
+    return pattern.sub(lambda match: match.group(1) + method, text)
+
+
 def first_fault(log):
     for line in log.splitlines():
         if any(pattern.search(line) for pattern in LOG_FAULTS):

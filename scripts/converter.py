@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ravix.bench import (MEASURE, ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
-                         read_measures, run_through, set_control, settings_from_environment)
+                         read_measures, run_through, set_control, set_method, settings_from_environment)
 from ravix.recombine import FRAME, dc_error_pct_fs, recombine
 from ravix.sar_check import frame_residues, ideal_codes, worst_code_error
 from ravix.waveform import WaveformError, extract_frames, read_wrdata
@@ -18,10 +18,12 @@ COUNTED = slice(2, 12)    # words 3 to 12
 PERIOD = 50e-9
 POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 
-# Truncation tolerance (xtrtol) and step bound of each run. xtrtol = 35 ran about twice as fast, but it
-# stopped with "timestep too small" at all three typical points of a CI run, and the rerun made those the
-# longest runs of CI, so every run takes the landed setting.
-SETTINGS = (("7", "0.25n"),)
+# Integration method, truncation tolerance (xtrtol) and step bound of each run, in turn until one gets
+# through. A run stops with "timestep too small" now and then where an RC-delayed inverter of the clock
+# generator switches, at a place that moves with the steps, so a stopped run is repeated at other settings
+# (design note, Simulation time): the trapezoidal rule at a tighter tolerance, then Gear at the first
+# landing's setting, which takes about twice the iterations.
+SETTINGS = (("trap", "35", "0.5n"), ("trap", "20", "0.4n"), ("gear", "7", "0.25n"))
 
 
 def main():
@@ -34,9 +36,10 @@ def main():
     waveform = settings.folder / "converter.txt"
 
     def write_deck(setting):
-        xtrtol, bound = setting
+        method, xtrtol, bound = setting
         text = build_deck(TEMPLATE, settings, params=[("vin_fs", f"{vin_fs:g}"), ("step_bound", bound)])
-        deck.write_text(set_control(text, "xtrtol", xtrtol))
+        text = set_method(set_control(text, "xtrtol", xtrtol), method)
+        deck.write_text(text)
         waveform.unlink(missing_ok=True)
 
     run, attempts, cpu = run_through(write_deck, deck, settings.folder / "converter.log", SETTINGS)

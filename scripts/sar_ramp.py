@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ravix.bench import (ROOT, BenchError, build_deck, check_log, format_figures, run_through,
-                         set_control, settings_from_environment)
+                         set_control, set_method, settings_from_environment)
 from ravix.sar_check import code_errors, frame_residues, ideal_codes, ramp_fit
 from ravix.waveform import WaveformError, extract_frames, read_wrdata
 
@@ -15,9 +15,10 @@ TEMPLATE = ROOT / "benches" / "sar_ramp.sp"
 COSIM = ROOT / "build" / "cosim" / "ravix_sar.so"
 STEPS = 8
 
-# Truncation tolerance (xtrtol) and step bound of each run. A run that stops with "timestep too small"
-# is repeated at trtol = 1, which ngspice takes with XSPICE devices when xtrtol is not set.
-SETTINGS = (("35", "0.5n"), ("1", "0.5n"))
+# Integration method, truncation tolerance (xtrtol) and step bound of each run, in turn until one gets
+# through: the trapezoidal rule as in the converter bench, then Gear at 35, then at trtol = 1, which ngspice
+# takes with XSPICE devices when xtrtol is not set.
+SETTINGS = (("trap", "35", "0.5n"), ("gear", "35", "0.5n"), ("gear", "1", "0.5n"))
 
 
 def main():
@@ -29,9 +30,9 @@ def main():
     waveform = settings.folder / "sar_ramp.txt"
 
     def write_deck(setting):
-        xtrtol, bound = setting
+        method, xtrtol, bound = setting
         text = build_deck(TEMPLATE, settings, params=[("step_bound", bound)])
-        deck.write_text(set_control(text, "xtrtol", xtrtol))
+        deck.write_text(set_method(set_control(text, "xtrtol", xtrtol), method))
         waveform.unlink(missing_ok=True)
 
     run, attempts, cpu = run_through(write_deck, deck, settings.folder / "sar_ramp.log", SETTINGS)

@@ -1,6 +1,7 @@
 import pytest
 
-from ravix.bench import BenchError, build_deck, check_log, read_measures, set_control, settings_from_environment
+from ravix.bench import (BenchError, build_deck, check_log, read_measures, set_control, set_method,
+                         settings_from_environment)
 
 LOG = """
 Note: Starting dynamic gmin stepping
@@ -115,3 +116,11 @@ def test_set_control_changes_one_line():
     for garbled in (".control\nrun\n.endc\n", ".control\nset xtrtol=35\nset xtrtol=7\n.endc\n"):
         with pytest.raises(BenchError):
             set_control(garbled, "xtrtol", "7")
+
+
+def test_set_method_changes_the_shunt_option_line():
+    text = "* a\n.option rshunt=1e12 method=trap\n.tran 1n 1u\n"
+    assert set_method(text, "gear") == "* a\n.option rshunt=1e12 method=gear\n.tran 1n 1u\n"
+    for garbled in ("* a\n.option rshunt=1e12\n", "* a\n.option rshunt=1e12 method=trap\n.option rshunt=1e12 method=gear\n"):
+        with pytest.raises(BenchError):
+            set_method(garbled, "gear")

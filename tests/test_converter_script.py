@@ -145,24 +145,29 @@ def test_ideal_converter(bench, tmp_path):
     assert "error" not in result.stdout.replace("_error_", "_")
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert deck[0].startswith("Ravix converter")
-    assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".end"]
+    assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.5n", ".end"]
+    assert ".option rshunt=1e12 method=trap" in deck and "set xtrtol=35" in deck
     assert values["attempts"] == 1
 
 
-def test_every_run_takes_the_landed_tolerance(bench, tmp_path):
+def test_stopped_run_repeats_at_the_next_setting(bench, tmp_path):
     result = bench(stop_at="35")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 1
-    deck = (tmp_path / "run" / "converter.sp").read_text()
-    assert "\nset xtrtol=7\n" in deck and "set xtrtol=35" not in deck
+    assert figures(result.stdout)["attempts"] == 2
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert ".option rshunt=1e12 method=trap" in deck and "set xtrtol=20" in deck
+    assert deck[-2] == ".param step_bound=0.4n"
 
-    result = bench(stop_at="7")
-    assert result.returncode != 0
-    assert "Timestep too small" in result.stderr
+    result = bench(stop_at="35 20")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 3
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=7" in deck
+    assert deck[-2] == ".param step_bound=0.25n"
 
 
-def test_second_timestep_stop_fails(bench):
-    result = bench(stop_at="35 7")
+def test_run_fails_when_every_setting_stops(bench):
+    result = bench(stop_at="35 20 7")
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr
     assert result.stdout == ""
