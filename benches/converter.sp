@@ -1,7 +1,7 @@
 Ravix converter on transistors at one DC input
 .param vin_fs=0
 .param frames=12
-.param step_bound=0.5n
+.param step_bound=0.25n
 .include $ROOT/levels/ravix_modulator.spice
 .include $ROOT/levels/ravix_sar_logic.spice
 
@@ -56,9 +56,9 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 
 * A 1 Tohm shunt on every node took runs past stops with "timestep too small" where an RC-delayed
 * inverter of the clock generator switches. It leaks 0.3 pA at 0.3 V. The integration method is the
-* bench script's setting: the trapezoidal rule at xtrtol = 35 took half the Newton iterations of Gear at 7
-* and gave the same codes (design note, Simulation time).
-.option rshunt=1e12 method=trap
+* bench script's setting. Gear: the trapezoidal rule took half the iterations but let the residue leave the
+* SAR's range at ff, -0.5 FS (design failures, Trapezoidal rule in the converter).
+.option rshunt=1e12 method=gear
 
 .control
 * XSPICE devices make ngspice cut trtol to 1 unless xtrtol is set. The bench script sets it for each run.

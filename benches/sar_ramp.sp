@@ -72,7 +72,7 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 
 * 1 Tohm on every node, as in the converter bench (0.3 pA at 0.3 V). The integration method is the bench
 * script's setting.
-.option rshunt=1e12 method=trap
+.option rshunt=1e12 method=gear
 .tran 0.5n {steps*tframe + 240n} 0 {step_bound} uic
 
 .control

@@ -171,3 +171,18 @@ evaluations. Drawing the large devices in fewer, wider fingers (up to 12.5 um wh
   1295 uA and 0.286 V. The OTA has 208 transistors extracted.
 - A first try at wider fingers also failed DRC on LU.a and LU.b, where rows with many buses put the far end of a
   10 um finger more than 20 um from the tap; those rows keep 5 to 6 um fingers.
+
+Trapezoidal rule in the converter
+---------------------------------
+
+To cut the converter's run time we ran it with the trapezoidal rule at xtrtol = 35 and a 0.5 ns bound, which
+took half the Newton iterations of Gear at xtrtol = 7. At tt and at ss, 0 FS it gave the same codes as Gear.
+At ff, 1.32 V, 125 C and -0.5 FS (``signoff sim signoff/ravix.toml converter --corner ff_1p32v_125c --at
+vin_fs=-0.5``) the residue left the SAR's range in two of the twelve frames, the codes fell to 0 and
+sar_code_error was 4.52 LSB. The same deck with Gear at xtrtol = 7 gave codes 22 to 37 and 0.65 LSB.
+
+- Cause: the integration rule, not the circuit, since Gear on the same deck converts correctly. The
+  trapezoidal rule does not damp stiff modes, and the deck has them (the kit's MIM model puts 55 mOhm in series
+  with every capacitor; the comparators regenerate); a wrong quantizer decision would move x2 by a full
+  reference step. Which node went wrong was not found.
+- Fix: the converter, the SAR ramp, power-up and recovery benches stay with Gear.

@@ -754,11 +754,17 @@ Whole runs at tt and at ss, 1.08 V, -40 C, 0 FS (208 fingers, four to eight runs
      - through, 161694 iterations, 0.039 %FS, code error 0.38 LSB
      - through, 153913 iterations, -0.020 %FS, code error 0.42 LSB
 
-The trapezoidal run at ss gave the same ten SAR codes as the Gear run there. The bench therefore runs
-the trapezoidal rule at xtrtol = 35 with a 0.5 ns bound, about 160000 iterations or 19 core-minutes alone and
-26 with eight runs sharing the cores. It repeats a stopped run with the trapezoidal rule at xtrtol = 20 and a
-0.4 ns bound, and then with Gear at xtrtol = 7 and a 0.25 ns bound. Gear at xtrtol = 35 and a 0.5 ns bound is
-no fallback: at tt it took 389356 iterations to 4.288 us and stopped there. That is still about twice the 10 core-minutes a run that the CI budget allows, and nine runs
+The trapezoidal run at ss gave the same ten SAR codes as the Gear run there, but through the bench at tt,
++0.5 FS it stopped at 0.705 us, and at ff, 1.32 V, 125 C, -0.5 FS it got through with a residue outside the
+SAR's range in two of twelve frames (codes down to 0, sar_code_error 4.52 LSB, 0.35 %FS), where Gear at
+xtrtol = 7 on the same deck gave codes 22 to 37, 0.65 LSB and 0.27 %FS (design failures, Trapezoidal rule in
+the converter). Gear at xtrtol = 35 and a 0.5 ns bound took 389356 iterations to 4.288 us at tt and stopped
+there, and at 0.25 ns it stopped at 1.977 us at ff, -0.5 FS.
+
+The bench therefore stays with Gear: xtrtol = 35 and a 0.25 ns bound first, then the first landing's
+xtrtol = 7, then xtrtol = 20 with a 0.2 ns bound. A run at xtrtol = 7 took 45 to 50 core-minutes with two to
+four other runs on the machine; at 35 about 30. That is three to five times the 10 core-minutes a run that
+the CI budget allows, and the nine runs alone take more than the whole budget of 210 core-minutes. That is still about twice the 10 core-minutes a run that the CI budget allows, and nine runs
 take more than the whole budget of 210 core-minutes.
 
 SAR ramp
@@ -811,6 +817,11 @@ rms left after the fit is below that of ideal quantization on eight steps, so th
 corner. The ramp misses the CI budget's 5 core-minutes a corner by about half, and its limit is 40 minutes, to
 cover a repeated run.
 
+With the trapezoidal rule (xtrtol = 35, 0.5 ns bound) the ramp at ss, 1.08 V, -40 C (``signoff sim
+signoff/ravix.toml sar_ramp --corner ss_1p08v_m40c``) gave the same figures as above (0 LSB; gain 0.972,
+offset 0.93 LSB, 0.59 LSB worst after the fit) in 296 CPU seconds, against 7.7 core-minutes. Since the same
+rule let the converter's residue leave the SAR's range at ff, the ramp stays with Gear.
+
 Power-up
 ~~~~~~~~
 
@@ -821,6 +832,19 @@ ramp, and runs with the same 1 Tohm shunt. At ss, 1.08 V, -40 C (``signoff sim s
 --corner ss_1p08v_m40c``, schematic) powerup_cm is 6.3 mV (x1 6.3 mV, x2 -2.0 mV), within 20 mV of vocm
 0.3 us after the ramp. The run took 11.2 core-minutes (674 s in a hand run of the same deck), against the
 budget's 5, and the bench's limit is 35 minutes.
+
+With the trapezoidal rule (trtol 7, no XSPICE device in this deck) the same run gave powerup_cm 8.42 mV
+(x1 8.42 mV, x2 -2.77 mV) against 8.43 mV with Gear in the CI run of commit 488d198, in 809 s with seven other
+runs on the machine against about 1300 s in that CI run. The bench stays with Gear all the same, for the
+reason given under SAR ramp.
+
+Common-mode recovery
+~~~~~~~~~~~~~~~~~~~~
+
+With the trapezoidal rule, at tt and ff, 1.32 V, 125 C with the outputs kicked to the supply (``signoff sim
+signoff/ravix.toml cm_recovery --corner tt,ff_1p32v_125c --at rail=1``) the recovery bench gave 200 and 250 ns
+and cm_error 9.209 and 4.505 mV, against 200 and 250 ns and 9.217 and 4.506 mV with Gear, in 149 to 162 s a run
+against 224 to 260 s. It stays with Gear, for the reason given under SAR ramp.
 
 Converter at more DC levels
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

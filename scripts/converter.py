@@ -21,9 +21,8 @@ POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 # Integration method, truncation tolerance (xtrtol) and step bound of each run, in turn until one gets
 # through. A run stops with "timestep too small" now and then where an RC-delayed inverter of the clock
 # generator switches, at a place that moves with the steps, so a stopped run is repeated at other settings
-# (design note, Simulation time): the trapezoidal rule at a tighter tolerance, then Gear at the first
-# landing's setting, which takes about twice the iterations.
-SETTINGS = (("trap", "35", "0.5n"), ("trap", "20", "0.4n"), ("gear", "7", "0.25n"))
+# (design note, Simulation time): the first landing's xtrtol = 7, then 20 with a 0.2 ns bound.
+SETTINGS = (("gear", "35", "0.25n"), ("gear", "7", "0.25n"), ("gear", "20", "0.2n"))
 
 
 def main():

@@ -16,9 +16,8 @@ COSIM = ROOT / "build" / "cosim" / "ravix_sar.so"
 STEPS = 8
 
 # Integration method, truncation tolerance (xtrtol) and step bound of each run, in turn until one gets
-# through: the trapezoidal rule as in the converter bench, then Gear at 35, then at trtol = 1, which ngspice
-# takes with XSPICE devices when xtrtol is not set.
-SETTINGS = (("trap", "35", "0.5n"), ("gear", "35", "0.5n"), ("gear", "1", "0.5n"))
+# through: Gear at 35, then at trtol = 1, which ngspice takes with XSPICE devices when xtrtol is not set.
+SETTINGS = (("gear", "35", "0.5n"), ("gear", "1", "0.5n"))
 
 
 def main():

@@ -145,8 +145,8 @@ def test_ideal_converter(bench, tmp_path):
     assert "error" not in result.stdout.replace("_error_", "_")
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert deck[0].startswith("Ravix converter")
-    assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.5n", ".end"]
-    assert ".option rshunt=1e12 method=trap" in deck and "set xtrtol=35" in deck
+    assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".end"]
+    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck
     assert values["attempts"] == 1
 
 
@@ -155,19 +155,18 @@ def test_stopped_run_repeats_at_the_next_setting(bench, tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["attempts"] == 2
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
-    assert ".option rshunt=1e12 method=trap" in deck and "set xtrtol=20" in deck
-    assert deck[-2] == ".param step_bound=0.4n"
-
-    result = bench(stop_at="35 20")
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 3
-    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=7" in deck
     assert deck[-2] == ".param step_bound=0.25n"
 
+    result = bench(stop_at="35 7")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 3
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert "set xtrtol=20" in deck and deck[-2] == ".param step_bound=0.2n"
+
 
 def test_run_fails_when_every_setting_stops(bench):
-    result = bench(stop_at="35 20 7")
+    result = bench(stop_at="35 7 20")
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr
     assert result.stdout == ""
