@@ -1,5 +1,10 @@
 .subckt ravix_ota1 vdd vss inp inn outp outn vocm vbn vbp p1 p2
 
+* FINGERS
+* Each mirror is drawn in fingers as wide as its reference's, since the kit's model sets the threshold by
+* finger width: the vn2 sinks in about 10 um like XMNB2, XMT in 6 um like XMPP2, XMSP and XMSN in 4 um like
+* XMPD, XMNC in 5 um like XMNR. Rows with many buses keep 5 to 6 um fingers for the 20 um tap distance.
+
 * FOLDED-CASCODE INPUT STAGE
 XMT tail vp2 vdd vdd sg13_lv_pmos w=96u l=2u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u   ; 160 uA, wide to stay saturated at 1.08 V and 125 C
 XM1 fp inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=48p ad=48p ps=320.6u pd=320.6u   ; near weak inversion for gm/Id
@@ -41,7 +46,7 @@ XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
 XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
-XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 16 mV into triode at ss, -40 C (design note)
+XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 16 mV into triode at ss, -40 C in 4 um fingers (design note)
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined

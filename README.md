@@ -16,28 +16,30 @@ The design targets 66 dB SNDR at -6 dBFS from 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Figures from a whole `.ci/run` on a clean clone of commit 488d198 on 2026-12-21 (the three configurations in
-`signoff/`); later commits changed the converter's tolerance, the docs and no circuit. The first integrator is drawn: its rows are judged on the extraction of `ravix_int1` (capacitance
-only), and every deck that places it runs on that extraction. The other blocks are schematics with estimated wire
-loads. The worst corner and level are named; the crossing corners are in `signoff/crossings.toml`.
+Figures from a whole `.ci/run` on a clean clone of commit ba4aa2a on 2026-12-21 (the three configurations in
+`signoff/`). The commit after it adds a comment block to `cells/ravix_ota1.spice`, moves the Miller fault patch's
+hunk to the shifted line, redraws `doc/img/ravix_int1.png` and rewrites this README; it changes no device. The
+first integrator is drawn: its rows are judged on the extraction of `ravix_int1` (capacitance only), and every
+deck that places it runs on that extraction. The other blocks are schematics with estimated wire loads. The
+worst corner and level are named; the crossing corners are in `signoff/crossings.toml`.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| DC error, converter, typical (`dc_error_tt`) | at most 1 %FS | 0.020 %FS | tt, 0 and +0.5 FS (-0.5 FS still running) | schematic, first integrator extracted |
-| DC error, converter, every corner (`dc_error`) | at most 1 %FS | 0.29 %FS | ff, 1.32 V, 125 C, -0.5 FS (ff +0.5 FS still running) | schematic, first integrator extracted |
-| DC error, stretch | at most 0.5 %FS | 0.29 %FS | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
-| Total power during conversion (`total_power`) | at most 3.5 mW | 1.43 mW | tt | schematic, first integrator extracted |
-| SAR code against its residue (`sar_code_error`) | at most 2 LSB | 0.63 LSB | tt | schematic, first integrator extracted |
-| First OTA DC gain (`ota1_dc_gain`) | at least 60 dB | 66.3 dB | ff, 1.32 V, 125 C | extracted |
-| First-integrator loop phase margin (`int1_pm`) | at least 55 deg | 68.6 deg | ff, 1.32 V, 125 C | extracted |
+| DC error, converter, typical (`dc_error_tt`) | at most 1 %FS | 0.098 %FS | tt, -0.5 FS | schematic, first integrator extracted |
+| DC error, converter, every corner (`dc_error`) | at most 1 %FS | 0.27 %FS | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
+| DC error, stretch | at most 0.5 %FS | 0.27 %FS | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
+| Total power during conversion (`total_power`) | at most 3.5 mW | 1.44 mW | tt | schematic, first integrator extracted |
+| SAR code against its residue (`sar_code_error`) | at most 2 LSB | 0.65 LSB | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
+| First OTA DC gain (`ota1_dc_gain`) | at least 60 dB | 65.7 dB | ff, 1.32 V, 125 C | extracted |
+| First-integrator loop phase margin (`int1_pm`) | at least 55 deg | 70.2 deg | ff, 1.32 V, 125 C | extracted |
 | First-integrator settling at 20 ns (`int1_settling`) | at most 0.1 % | 0.038 % | ss, 1.08 V, -40 C | extracted |
-| First OTA CMFB phase margin (`ota1_cm_pm`) | at least 45 deg | 46.6 deg | ff, 1.32 V, 125 C | extracted |
-| First OTA gain over the -3 dBFS swing (`ota1_swing_gain`) | at least 45 dB | 48.5 dB | ff, 1.32 V, 125 C | extracted |
+| First OTA CMFB phase margin (`ota1_cm_pm`) | at least 45 deg | 48.1 deg | ff, 1.32 V, 125 C | extracted |
+| First OTA gain over the -3 dBFS swing (`ota1_swing_gain`) | at least 45 dB | 49.1 dB | ff, 1.32 V, 125 C | extracted |
 | Second-integrator loop phase margin (`int2_pm`) | at least 55 deg | 65.9 deg | ss, 1.08 V, -40 C | schematic |
 | Second OTA CMFB phase margin (`ota2_cm_pm`) | at least 45 deg | 51.8 deg | ss, 1.08 V, -40 C | schematic |
 | Second OTA gain over 0.45 V of output (`ota2_swing_gain`) | at least 38 dB | 41.8 dB | ff, 1.32 V, 125 C | schematic |
-| Common-mode recovery from either rail (`cm_recovery`) | at most 400 ns | 250 ns | ss and ff | schematic, first integrator extracted |
-| Steady output common mode (`cm_error`) | at most 10 mV | 13.8 mV (missed) | ff, 1.32 V, 125 C | schematic, first integrator extracted |
+| Common-mode recovery from either rail (`cm_recovery`) | at most 400 ns | 250 ns | ss, 1.08 V, -40 C | schematic, first integrator extracted |
+| Steady output common mode (`cm_error`) | at most 10 mV | 9.2 mV | tt (x2) | schematic, first integrator extracted |
 | Output common modes after a supply ramp (`powerup_cm`) | at most 20 mV | 8.4 mV | ss, 1.08 V, -40 C | schematic, first integrator extracted |
 | Bias start-up after a 1 us ramp (`bias_startup`) | at most 2 us | 0.67 us | ss | schematic |
 | Switch on-resistance against budget (`switch_ron`) | at most 1 | 0.61 | ss, 1.08 V, -40 C (every corner) | schematic |
@@ -46,10 +48,11 @@ loads. The worst corner and level are named; the crossing corners are in `signof
 | Quantizer input kick at the strobe (`quantizer_kick`) | at most 1 mV | 5.6 mV (missed) | ss, 1.08 V, -40 C | schematic |
 | SAR ramp error beyond quantization (`sar_ramp_error`) | at most 0.3 LSB | 0 LSB | every corner | schematic |
 | Clock non-overlap, quantizer and SAR comparator decision | 1 ns, 5 ns, 10 ns | 1.40 ns, 1.65 ns, 2.78 ns | worst corner each | schematic |
-| First-integrator noise, -6 dBFS (`int1_noise_snr`) | at least 73.4 dB | 70.0 dB (missed) | ff, 1.32 V, 125 C | extracted, estimate from .noise |
-| Offsets over 20 seeds (`int1_offset`, `quantizer_offset`, `sarcomp_offset`) | 0.5 %FS, 18 mV, 9 mV | 0.55 %FS, 25.2 mV, 13.3 mV (missed) | ss (tt and ff miss too); ff; ff | extracted (integrator), schematic |
-| Drawn core: DRC, LVS, settling on its extraction (`signoff/int1.toml`) | 0 errors, match, 0.1 % | 0, match, 0.038 % | ss, 1.08 V, -40 C | extracted |
-| Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.5 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic |
+| First-integrator noise, -6 dBFS (`int1_noise_snr`) | at least 73.4 dB | 69.9 dB (missed) | ff, 1.32 V, 125 C | extracted, estimate from .noise |
+| Offsets over 20 seeds (`int1_offset`, `quantizer_offset`, `sarcomp_offset`) | 0.5 %FS, 18 mV, 9 mV | 0.38 %FS, 25.2 mV (missed), 13.3 mV (missed) | ss; ff; ff | extracted (integrator), schematic |
+| Miller capacitors at a quarter (planted fault) | must fail `int1_pm` | caught, 11.8 to 17.8 deg | every corner | extracted |
+| Drawn core: DRC, LVS, settling on its extraction, wrong-plate fault (`signoff/int1.toml`) | 0 errors, match, 0.1 %, caught | 0, match, 0.038 %, caught by LVS | ss, 1.08 V, -40 C | extracted |
+| Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.7 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic, first integrator extracted |
 | SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR, SAR logic bench, reset and routed slack | see the specification | not built | | model, RTL, routed netlist |
 
 The model, the SAR logic bench and flow, the datasheet and the resize of the first integrator that the noise
@@ -58,21 +61,23 @@ crossings and the offsets are in `doc/design_note.rst` and `doc/crossings.rst`, 
 
 ## CI time
 
-The last whole `.ci/run` on a clean clone (this machine, 8 cores, Xeon at 2.0 GHz) started at 04:33 UTC. When
-this was written, 89 minutes in, `signoff/crossings.toml` (SIGNOFF OPEN, 150 s) and `signoff/int1.toml` (SIGNOFF
-PASS, 6 minutes) were done, and `signoff/ravix.toml` had its last two converter runs still going. The CI's own
-core-minute count was not read, since the run had not ended (the script now prints it with `times`).
+The last whole `.ci/run` on a clean clone (commit ba4aa2a, this machine, 8 cores, Xeon at 2.0 GHz, empty HOME)
+took 4781 s (80 minutes) of wall time and 506.6 core-minutes (`times`: 504.9 user and 1.6 system minutes of
+everything it ran). It ended SIGNOFF OPEN for `signoff/crossings.toml`, SIGNOFF PASS for `signoff/int1.toml`
+and SIGNOFF OPEN for `signoff/ravix.toml`, with 168 tests passed. The longest single run was the converter at tt,
++0.5 FS: 71.9 minutes of wall time, 61 core-minutes, in two attempts.
 
-The converter bench misses its budget of 10 core-minutes, and so does the whole run its 210 core-minutes. One
-converter run cost 39 to 40 core-minutes with eight runs sharing the cores, and the three typical points stopped
-with "timestep too small" at the faster setting and reran at the landed one, 66 to 72 core-minutes in all, the
-longest runs. The nine runs alone take over 400 core-minutes, so this CI cannot finish within 120 minutes on a
-2-core machine. The SAR ramp costs 7 to 9 core-minutes a corner and power-up 11. `doc/design_note.rst`
-(Simulation time) has the measurements; the stops all fall where an RC-delayed inverter of the clock generator
-switches, and that is where the next saving lies. After that run the converter takes the landed setting
-(xtrtol = 7) from the start, about 40 core-minutes a run under that load, with a time limit of 115 minutes. CI
-now starts two sign-off jobs more than the machine has cores, so the ninth converter run no longer waits for the
-first eight.
+This misses the budget. The nine converter runs took 366 core-minutes: six got through at the first setting
+(Gear, xtrtol = 35) in 31 to 32 core-minutes each, and three (tt at 0 and +0.5 FS, ff at -0.5 FS) stopped with
+"timestep too small" and were repeated at xtrtol = 7, 55 to 61 core-minutes in all. The next largest were
+residue (three runs, 32 minutes of wall time), common-mode recovery (six, 30), the SAR ramp (three, 26
+core-minutes) and power-up (one, 21 minutes of wall time). A converter run thus costs three to six times the
+10 core-minutes it may take, and its limit (115 minutes) is not three times its longest run. On a 2-core machine
+this CI would take about four hours. `doc/design_note.rst` (Simulation time) has what was measured: drawing the
+first OTA in wider fingers took its extraction from 401 to 208 transistors and cut a Newton iteration from 9.8
+to about 7 ms; every wider tolerance, larger step bound or the trapezoidal rule cut the iterations by up to
+four times, but stopped where an RC-delayed inverter of the clock generator switches, or (the trapezoidal
+rule) let the residue leave the SAR's range at ff.
 
 ## Commands
 
