@@ -225,6 +225,9 @@ The CMFB cascode MNCC is 16 mV into triode at ss, 1.08 V, -40 C, where the PMOS 
 room above it. It still holds MNC's drain within a few tens of millivolts there, and the common mode stays within
 6.2 mV of vocm at that corner (``cm_recovery``). A narrower cascode (5 um) was saturated there but limited the
 CMFB current so far that the first integrator latched low at ff, 1.08 V, 125 C, so the 20 um device stays.
+With the OTA redrawn in wider fingers and XMNB2 at 10 um, ``signoff sim design/headroom.toml ota1_headroom
+--corner ss_1p08v_m40c --schematic`` gives MNCC 19 mV into triode and the fold cascodes 83 mV of margin; the
+other corners were not rerun.
 
 Noise and distortion budget
 ---------------------------
