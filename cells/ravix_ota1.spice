@@ -35,7 +35,7 @@ XCCN zn outn cap_cmim w=29.44u l=29.44u
 
 * LOCAL BIAS
 XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u   ; one finger as wide as the sinks' (10 um); its width sets the sink currents, and 10 um holds the output common mode within 6 mV of vocm at the three corners
+XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u   ; one finger as wide as the sinks' (10 um); its width sets the sink currents; 10 um put the output common mode within 6 mV of vocm at the three corners in ota1_ac on the schematic (10.4 um: 14 mV low at ff)
 XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node

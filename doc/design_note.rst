@@ -675,8 +675,9 @@ xtrtol = 7 then cost 40 to 45 core-minutes a converter run and about 720 core-mi
 time, so the stops are repeatable for a given deck and setting and not caused by the machine.
 
 Drawing the OTA's large devices in wider fingers took its extraction to 208 transistors (the finger widths
-follow the mirrors' references; design failures, Finger width and mirror ratio) and a Newton iteration to
-about 7 ms. We measured the settings on the first 1.025 us of the tt, 0 FS deck (ngspice by hand on the deck
+follow the mirrors' references; design failures, Finger width and mirror ratio). On the first 1.025 us with
+three runs sharing the machine, a Newton iteration took 8.7 ms on the first try's 190 transistors against
+11.8 ms on the 401-transistor extraction; the 208-transistor one was not timed alone. We measured the settings on the first 1.025 us of the tt, 0 FS deck (ngspice by hand on the deck
 that ``signoff sim`` wrote, several runs sharing the machine, so the iteration counts are the figures to
 compare):
 
@@ -703,7 +704,7 @@ compare):
      - 1007
      - 29977
      - through
-   * - Gear, xtrtol 140, bound 1 ns (208 fingers)
+   * - Gear, xtrtol 140, bound 1 ns (190 transistors, first try)
      - 3305
      - 1133
      - 27186

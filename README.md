@@ -74,8 +74,8 @@ residue (three runs, 32 minutes of wall time), common-mode recovery (six, 30), t
 core-minutes) and power-up (one, 21 minutes of wall time). A converter run thus costs three to six times the
 10 core-minutes it may take, and its limit (115 minutes) is not three times its longest run. On a 2-core machine
 this CI would take about four hours. `doc/design_note.rst` (Simulation time) has what was measured: drawing the
-first OTA in wider fingers took its extraction from 401 to 208 transistors and cut a Newton iteration from 9.8
-to about 7 ms; every wider tolerance, larger step bound or the trapezoidal rule cut the iterations by up to
+first OTA in wider fingers took its extraction from 401 to 208 transistors and cut a Newton iteration from 11.8
+to 8.7 ms with three runs sharing the machine; every wider tolerance, larger step bound or the trapezoidal rule cut the iterations by up to
 four times, but stopped where an RC-delayed inverter of the clock generator switches, or (the trapezoidal
 rule) let the residue leave the SAR's range at ff.
 
