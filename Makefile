@@ -2,7 +2,8 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/ravix.toml
-BENCHES := switches ota1_ac ota2_ac int1_step bias_startup residue powerup clkgen quantizer sarcomp sar_ramp
+BENCHES := switches ota1_ac ota2_ac int1_step bias_startup residue powerup clkgen quantizer sarcomp sar_ramp \
+           sar_logic sar_flow
 
 .PHONY: all build test converter signoff $(BENCHES) clean
 

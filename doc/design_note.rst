@@ -892,3 +892,92 @@ of 115 minutes. That is four times the converter budget of 10 core-minutes, and 
 its 210 core-minutes. The stops all fall where an RC-delayed inverter of the clock generator switches, so
 sharper switching there is the next step.
 
+
+SAR logic verification and flow
+-------------------------------
+
+The SAR logic (``rtl/ravix_sar.sv``) is checked by the ``sar_logic`` command bench and taken through the kit's
+stock OpenROAD flow by the ``sar_flow`` command bench. Neither depends on a process corner, so both run once,
+and their rows are judged at tt.
+
+The testbench (``benches/sar_logic_tb.sv``) runs the RTL beside a reference model that counts clock rises from
+the release of reset and rebuilds the frame from them: en0 in cycle 0, the MSB tried in cycle 1, one decision
+and the next trial bit at each rise up to cycle 6, and the code and the frame marker in cycle 7. A comparator
+in the testbench answers in the second half of every cycle as a residue inside the given code would, against the
+DAC word that the RTL drives. The bench compares all 14 outputs with the model early in every cycle and just
+before the next rise, and checks each frame's code against its residue. It runs 64 frames with every code once
+(code 37k + 5 modulo 64 in frame k, so each code follows a different one), then asserts reset in each of the
+eight cycles of a frame, once in the high and once in the low half of the clock. After each assertion the
+outputs are checked 1 ns later, reset is held for two rises and released, and two more frames are checked. The
+same bench runs in Icarus and in Verilator, the simulator that d_cosim uses in the converter, and
+``sar_logic.failures`` is the sum of the two counts of failed checks.
+
+The reset test (``benches/sar_reset_tb.sv``, Icarus) asserts reset with the clock stopped and every register
+unknown, starts the clock while reset is held, releases it, asserts it again in the middle of a frame and
+releases it once more. From the first assertion on it samples every output bit every 5 ns, and
+``sar_logic.unknown_outputs`` counts the samples that are X or Z. The driver (``scripts/sar_logic.py``) fails
+when a simulator is missing or stops, when a summary line is missing or cannot be read, or when the sweep did not
+reach all 64 codes and all 16 reset cases.
+
+The flow (``scripts/sar_flow.py`` with ``flow/sar``) runs ORFS on ``ihp-sg13g2`` with ``sg13g2_stdcell`` at a
+20 MHz clock, with CORNERS = slow fast (1.08 V, 125 C and 1.32 V, -40 C) and a 5% derate (early 0.95, late 1.05)
+in the SDC, so the repair steps see both corners. A wrapper gives the logic scalar ports, because the clock
+tree's cells take their names from the clock port and a bit of the RTL's vector port gave names that the final
+SPEF did not match. The routed database is then timed with each corner loaded on its own and the final SPEF.
+The constraints are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Reason
+   * - clk
+     - 50 ns, 0.25 ns uncertainty, propagated
+     - fs = 20 MHz
+   * - cmp
+     - input delay 25 ns (min) to 40 ns (max)
+     - the SAR comparator is strobed on p2 from the clock fall, decides within 10 ns and holds its decision
+   * - rst_n
+     - false path
+     - asserted asynchronously and released through the two-flop synchroniser
+   * - en0, dac5 to dac0, code5 to code0, frame
+     - output delay 0 ns (min) to 40 ns (max), 10 fF load
+     - the array must settle before the comparator's strobe
+
+``sar_flow.violations`` adds the detailed router's remaining DRC errors, its antenna violations and the markers
+of the kit's KLayout deck (``sg13g2_minimal``) on the final GDS. The deck's global density rules (Activ,
+GatPoly and metal density) apply to a whole chip, where fill is added around the blocks, so the judged run sets
+densityRules = false, and a second run with them on prints ``density_markers`` apart. On the 110 um square block
+that run finds 15 markers, one for each density rule. The flow's ``make lvs`` fails as installed, so no LVS is
+made of the routed logic.
+
+Results from ``signoff sim signoff/ravix.toml sar_logic --corner tt`` and ``signoff sim signoff/ravix.toml
+sar_flow --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - ``sar_logic.failures``
+     - 0 of 1880 checks in each simulator
+     - 101 frames, 64 codes, 16 reset cases
+   * - ``sar_logic.unknown_outputs``
+     - 0 of 563 samples
+     - Icarus
+   * - ``sar_flow.setup_slack_ns``
+     - 8.12 ns
+     - slow, cmp to dac5 (9.07 ns at fast)
+   * - ``sar_flow.hold_slack_ns``
+     - 0.206 ns
+     - fast, cycle[2] to en0 (0.82 ns at slow)
+   * - ``sar_flow.violations``
+     - 0
+     - router 0, antenna 0, KLayout 0
+
+The bench took 25 CPU seconds, most of it Verilator's build, and the flow 169 CPU seconds on two cores. The
+planted fault ``fault_sar_counter`` loads the first trial bit one cycle late, so the LSB is never decided. In a
+copy of the tree with its patch applied, ``signoff sim`` of ``sar_logic`` gave 3430 failures (1715 in each
+simulator) in 23 CPU seconds.

@@ -60,6 +60,10 @@ def corner_timing(corner, liberty, results, folder):
             warnings += int(match.group(1))
         if "[ERROR" in line:
             raise BenchError(f"{corner}: {line.strip()}")
+
+        # A net or pin of the SPEF that the database lacks keeps no parasitics
+        if "[WARNING STA-16" in line:
+            raise BenchError(f"{corner}: {line.strip()}")
     if set(slack) != {"max", "min"}:
         raise BenchError(f"{corner}: worst slack lines missing from {folder / f'timing_{corner}.log'}")
     return slack["max"], slack["min"], warnings

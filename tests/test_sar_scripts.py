@@ -72,6 +72,7 @@ def test_corner_timing(tmp_path, monkeypatch):
     "worst slack max 8.1\n",
     "worst slack max 8.1\nworst slack min 0.2\n[ERROR STA-0562] bad flag\n",
     "worst slack max 8.1\nworst slack max 7.0\nworst slack min 0.2\n",
+    "[WARNING STA-1650] 6_final.spef line 753, net clkbuf_0 not found.\nworst slack max 8.1\nworst slack min 0.2\n",
 ])
 def test_corner_timing_refuses(tmp_path, monkeypatch, text):
     fake_openroad(tmp_path, text)

@@ -53,10 +53,12 @@ worst corner and level are named; the crossing corners are in `signoff/crossings
 | Miller capacitors at a quarter (planted fault) | must fail `int1_pm` | caught, 11.8 to 17.8 deg | every corner | extracted |
 | Drawn core: DRC, LVS, settling on its extraction, wrong-plate fault (`signoff/int1.toml`) | 0 errors, match, 0.1 %, caught | 0, match, 0.038 %, caught by LVS | ss, 1.08 V, -40 C | extracted |
 | Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.7 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic, first integrator extracted |
-| SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR, SAR logic bench, reset and routed slack | see the specification | not built | | model, RTL, routed netlist |
+| SAR logic bench, reset test, routed slack and violations (`sar_bench`, `sar_reset`, `sar_setup_slack`, `sar_hold_slack`, `sar_route_violations`) | 0, 0, at least 0 ns, at least 0 ns, 0 | 0, 0, 8.12 ns, 0.206 ns, 0 (`signoff sim` runs, not yet in a CI run) | slow for setup, fast for hold | RTL, routed netlist |
+| Bit counter one cycle late (planted fault) | must fail `sar_bench` | caught, 3430 failures (`signoff sim` on a patched copy) | tt | RTL |
+| SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR | see the specification | not built | | model |
 
-The model, the SAR logic bench and flow, the datasheet and the resize of the first integrator that the noise
-budget asks for are not built yet, and stand with every missed row in `signoff/pending`. The budget itself, the
+The model, the datasheet and the resize of the first integrator that the noise budget asks for are not built
+yet, and stand with every missed row in `signoff/pending`. The budget itself, the
 crossings and the offsets are in `doc/design_note.rst` and `doc/crossings.rst`, the layout in `doc/layout.rst`.
 
 ## CI time
