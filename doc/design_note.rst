@@ -953,7 +953,7 @@ that run finds 15 markers, one for each density rule. The flow's ``make lvs`` fa
 made of the routed logic.
 
 Results from ``signoff sim signoff/ravix.toml sar_logic --corner tt`` and ``signoff sim signoff/ravix.toml
-sar_flow --corner tt``:
+sar_flow --corner tt`` on commit d35c8e9:
 
 .. list-table::
    :header-rows: 1
@@ -977,7 +977,8 @@ sar_flow --corner tt``:
      - 0
      - router 0, antenna 0, KLayout 0
 
-The bench took 25 CPU seconds, most of it Verilator's build, and the flow 169 CPU seconds on two cores. The
+The bench took 21 CPU seconds, most of it Verilator's build, and the flow 179 CPU seconds on two cores. The
 planted fault ``fault_sar_counter`` loads the first trial bit one cycle late, so the LSB is never decided. In a
-copy of the tree with its patch applied, ``signoff sim`` of ``sar_logic`` gave 3430 failures (1715 in each
-simulator) in 23 CPU seconds.
+clone of the same commit with its patch applied, ``signoff sim`` of ``sar_logic`` gave 3430 failures (1715 in
+each simulator) in 22 CPU seconds. The fault has not been run through ``signoff run``, whose faults check runs
+every fault of the configuration.
