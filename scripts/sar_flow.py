@@ -25,6 +25,7 @@ STEP_TIMEOUT = 300
 
 SLACK = re.compile(r"^worst slack (max|min) ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$")
 SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) ")
+DRC_DONE = re.compile(r"^Number of DRC errors: \d+\s*$", re.M)
 
 
 def run(command, log_path, environment=None, timeout=STEP_TIMEOUT):
@@ -85,10 +86,12 @@ def route_violations(logs):
 def klayout_drc(gds, deck, report, log_path, density):
     """Markers that the kit's DRC deck finds in the GDS, by rule."""
     report.unlink(missing_ok=True)
-    run(["klayout", "-zz", "-rd", f"in_gds={gds}", "-rd", f"report_file={report}", "-rd", "threads=1",
-         "-rd", f"densityRules={'true' if density else 'false'}", "-r", str(deck)], log_path)
+    log = run(["klayout", "-zz", "-rd", f"in_gds={gds}", "-rd", f"report_file={report}", "-rd", "threads=1",
+               "-rd", f"densityRules={'true' if density else 'false'}", "-r", str(deck)], log_path)
     if not report.is_file():
         raise BenchError(f"DRC report missing: {report}")
+    if not DRC_DONE.search(log):
+        raise BenchError(f"DRC deck did not finish, log {log_path}")
     markers = {}
     for item in ElementTree.parse(report).getroot().iter("item"):
         rule = (item.findtext("category") or "").strip("'")
