@@ -186,3 +186,22 @@ sar_code_error was 4.52 LSB. The same deck with Gear at xtrtol = 7 gave codes 22
   with every capacitor; the comparators regenerate); a wrong quantizer decision would move x2 by a full
   reference step. Which node went wrong was not found.
 - Fix: the converter, the SAR ramp, power-up and recovery benches stay with Gear.
+
+MIM capacitors in the clock generator's delays
+----------------------------------------------
+
+The converter run stopped now and then with "timestep too small", and every stop that we opened fell where an
+inverter behind one of the clock generator's RC delays switched. On the first 1.235 us of the tt, 0 FS deck
+(ngspice by hand on the deck that ``signoff sim`` wrote, xtrtol 35, 0.25 ns bound) the run stopped at 0.988 us.
+The same deck with the series resistor left out of the five delay capacitors' model got through, and so did a
+deck without it in every MIM capacitor, and a second deck that had stopped at 0.528 us.
+
+- Cause: the kit's MIM model puts 55 mOhm in series with the plate, a pole near 1e15 rad/s on a node that the
+  RC ramps slowly through the inverter's threshold. We did not find which step of the truncation control
+  collapses there.
+- Fix: the delay capacitors are MOS gates, NMOS where the timed edge falls from vdd and PMOS where it rises
+  from vss, so each stays in inversion through its edge. ``clkgen`` at tt gives a 1.61 ns gap (1.64 ns with
+  the MIMs), 1.07 ns p1d lag and 9.6 ns qclk, and at ss, 1.08 V, -40 C and ff, 1.32 V, 125 C gaps of 1.85 and
+  1.57 ns. The tt, 0 FS deck then got through 1.235 us at xtrtol 35 and at xtrtol 140.
+- Stops remain: the same deck at xtrtol 70 with a 0.5 ns bound stopped at 0.179 us, on the p1 delay, and at
+  xtrtol 140 with a 1 ns bound at 0.887 us, on the qclk delay. The bench keeps its fallback settings.
