@@ -768,8 +768,58 @@ there, and at 0.25 ns it stopped at 1.977 us at ff, -0.5 FS.
 The bench therefore stays with Gear: xtrtol = 35 and a 0.25 ns bound first, then the first landing's
 xtrtol = 7, then xtrtol = 20 with a 0.2 ns bound. A run at xtrtol = 7 took 45 to 50 core-minutes with two to
 four other runs on the machine; at 35 about 30. That is three to five times the 10 core-minutes a run that
-the CI budget allows, and the nine runs alone take more than the whole budget of 210 core-minutes. That is still about twice the 10 core-minutes a run that the CI budget allows, and nine runs
-take more than the whole budget of 210 core-minutes.
+the CI budget allows, and the nine runs alone take more than the whole budget of 210 core-minutes.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+On the first 1.235 us of the tt, 0 FS deck with the extracted first integrator (ngspice by hand, xtrtol 35,
+0.25 ns bound, ``rusage all``), 90% of the analysis time was device evaluation (matrix load 417 of 465 s),
+factoring took 6% and solving 1%. The steady cycles took about 450 accepted and 120 rejected points each, at
+about four Newton iterations a point. Of the accepted points 160 come from the step bound between edges, and
+the rest fall in bursts at the clock edges: 95 at the clock rise, 56 at the p1 rise and strobe, 28 at the qclk
+fall, 63 at the clock fall and 53 at the p2 rise and SAR comparator strobe.
+
+With the clock generator's delay capacitors made MOS gates (design failures, MIM capacitors in the clock
+generator's delays) the same deck got through 1.235 us at xtrtol 35 (57052 iterations, 434 s) and at
+xtrtol 140 (36778 iterations, 257 s), and at xtrtol 140 with a 0.5 ns bound (34144 iterations, 236 s). At
+xtrtol 140 most points come from the bound. Whole runs at xtrtol 140 and a 0.25 ns bound through ``signoff
+sim``, four runs sharing the machine with four other simulations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and level
+     - Result
+     - DC error
+     - Code error
+     - CPU (min)
+   * - tt, -0.5 FS
+     - through
+     - 0.078 %FS
+     - 0.53 LSB
+     - 24.7
+   * - ss, 1.08 V, -40 C, 0 FS
+     - through
+     - 0.000 %FS
+     - 0.53 LSB
+     - 22.4
+   * - ff, 1.32 V, 125 C, -0.5 FS
+     - through, codes 0 to 45
+     - 0.293 %FS
+     - 22.8 LSB
+     - 23.6
+   * - tt, +0.5 FS
+     - stopped at 3.438 us, and at 0.888 us with a 0.2 ns bound, both at the qclk fall
+     -
+     -
+     -
+
+At ff, -0.5 FS the wider tolerance let the loop leave its track, as the trapezoidal rule did on the same deck,
+so xtrtol 140 is not accurate enough for the code check, and it still stops. The bench keeps xtrtol 35 first.
+A converter run therefore stays at about three times the 10 core-minutes of the CI budget on this machine.
+The remaining levers are fewer device evaluations (the extracted first OTA is 208 of the deck's 650 transistors)
+and fewer events a cycle.
 
 SAR ramp
 ~~~~~~~~
