@@ -773,8 +773,8 @@ the CI budget allows, and the nine runs alone take more than the whole budget of
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 
-On the first 1.235 us of the tt, 0 FS deck with the extracted first integrator (ngspice by hand, xtrtol 35,
-0.25 ns bound, ``rusage all``), 90% of the analysis time was device evaluation (matrix load 417 of 465 s),
+On the tt, 0 FS deck with the extracted first integrator (ngspice by hand, xtrtol 35, 0.25 ns bound,
+``rusage all``, a run that stopped at 0.988 us), 90% of the analysis time was device evaluation (matrix load 417 of 465 s),
 factoring took 6% and solving 1%. The steady cycles took about 450 accepted and 120 rejected points each, at
 about four Newton iterations a point. Of the accepted points 160 come from the step bound between edges, and
 the rest fall in bursts at the clock edges: 95 at the clock rise, 56 at the p1 rise and strobe, 28 at the qclk
