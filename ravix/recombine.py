@@ -13,19 +13,19 @@ def f1_taps():
     return np.convolve(box, box) / FRAME**2
 
 
-def residue_from_code(codes):
+def residue_from_code(codes, levels=SAR_LEVELS):
     """Residue in loop units at the middle of each code's interval.
 
     The SAR sets code = floor(64 r + 32), so code 32 covers r in [0, 1/64). The half-LSB
     offset is a constant, which F2 removes anyway.
     """
     codes = np.asarray(codes)
-    if codes.size and (codes.min() < 0 or codes.max() >= SAR_LEVELS):
-        raise ValueError(f"SAR code out of range 0..{SAR_LEVELS - 1}: {codes.min()}..{codes.max()}")
-    return (codes - (SAR_LEVELS - 1) / 2) / SAR_LEVELS
+    if codes.size and (codes.min() < 0 or codes.max() >= levels):
+        raise ValueError(f"SAR code out of range 0..{levels - 1}: {codes.min()}..{codes.max()}")
+    return (codes - (levels - 1) / 2) / levels
 
 
-def recombine(v1, codes, cycle0):
+def recombine(v1, codes, cycle0, levels=SAR_LEVELS):
     """Output words y[k] in loop units, one for each frame.
 
     v1 holds one +-0.5 decision per modulator cycle. Frame k sampled its residue in cycle
@@ -36,7 +36,7 @@ def recombine(v1, codes, cycle0):
     """
     v1 = np.asarray(v1, dtype=float)
     cycle0 = np.asarray(cycle0, dtype=int)
-    residue = residue_from_code(codes)
+    residue = residue_from_code(codes, levels)
     if len(cycle0) != len(residue):
         raise ValueError(f"{len(cycle0)} frame starts for {len(residue)} codes")
     if len(cycle0) == 0:

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ravix.bench import (MEASURE, ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
                          read_measures, run_through, set_control, set_method, settings_from_environment)
+from ravix.blocks import agreement_pct_fs, model_dc_word
 from ravix.recombine import FRAME, dc_error_pct_fs, recombine
 from ravix.sar_check import frame_residues, ideal_codes, worst_code_error
 from ravix.waveform import WaveformError, extract_frames, read_wrdata
@@ -58,6 +59,7 @@ def main():
     if len(words) < COUNTED.stop:
         raise BenchError(f"only {len(words)} frames in the record")
     dc_error = dc_error_pct_fs(words, vin_fs)
+    model_word, model_cpu = model_dc_word(settings, vin_fs)
 
     # SAR CODES
     residue = frame_residues(wave, frames, settings.vdd, x2p="xmod.x2p", x2n="xmod.x2n")
@@ -67,6 +69,9 @@ def main():
         "dc_error_pct_fs": dc_error,
         "supply_power_mw": sum(parts.values()),
         "sar_code_error_lsb": code_error,
+        "model_agreement_pct_fs": agreement_pct_fs(model_word, words),
+        "model_word": model_word,
+        "model_cpu_seconds": model_cpu,
         "words": len(words),
         "mean_word": float(np.mean(words[COUNTED])),
         "vdd_power_mw": parts["supply_w"],

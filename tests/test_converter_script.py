@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +36,15 @@ vocm_w              =  2.000000e-05 from=  1.225750e-06 to=  5.225750e-06
 FAKE_NGSPICE = """#!/usr/bin/env python3
 import os, re, shutil, sys
 source = os.environ["FAKE_SOURCE"]
+stem = os.path.splitext(os.path.basename(sys.argv[-1]))[0]
+if stem.startswith("model_"):
+    cases = os.environ["FAKE_MODEL"]
+    for name in os.listdir(cases):
+        if name.endswith(".txt"):
+            shutil.copy(os.path.join(cases, name), name)
+    shutil.copy(os.environ["FAKE_FLICKER"], "model_int1_devices.raw")
+    sys.stdout.write(open(os.path.join(cases, stem + ".log")).read())
+    sys.exit(0)
 stop = os.environ.get("FAKE_STOP_AT_XTRTOL")
 xtrtol = re.findall(r"^set xtrtol=(\\S+)$", open(sys.argv[-1]).read(), re.M)
 if stop and xtrtol and xtrtol[-1] in stop.split():
@@ -108,12 +118,19 @@ def bench(tmp_path):
     header.write_text(".param vdd=1.2\n.include /kit/sg13g2_stdcell.spice\n")
     netlist = tmp_path / "netlist.sp"
     netlist.write_text(".subckt ravix_bias vdd vss vbn vbp\n.ends\n")
+    model_cases = tmp_path / "model"
+    shutil.copytree(ROOT / "tests" / "cases" / "model", model_cases)
     environ = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", FAKE_SOURCE=str(source),
+                   FAKE_MODEL=str(model_cases), FAKE_FLICKER=str(ROOT / "tests" / "cases" / "noise_summary.txt"),
                    SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
                    SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_VIN_FS="0.5")
 
-    def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False, stop_at=None):
+    def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False, stop_at=None, model_log=None):
         environ.pop("FAKE_STOP_AT_XTRTOL", None)
+        if model_log:
+            name, old, new = model_log
+            path = model_cases / name
+            path.write_text(path.read_text().replace(old, new))
         if stop_at:
             environ["FAKE_STOP_AT_XTRTOL"] = stop_at
         (source / "log.txt").write_text(log)
@@ -148,6 +165,8 @@ def test_ideal_converter(bench, tmp_path):
     assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".end"]
     assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck
     assert values["attempts"] == 1
+    assert 0.0 <= values["model_agreement_pct_fs"] < 0.5
+    assert values["model_word"] == pytest.approx(0.25, abs=0.005)
 
 
 def test_stopped_run_repeats_at_the_next_setting(bench, tmp_path):
@@ -172,7 +191,8 @@ def test_run_fails_when_every_setting_stops(bench):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("case", ["timestep", "measure", "window", "no wave", "short wave", "cut", "garbled"])
+@pytest.mark.parametrize("case", ["timestep", "measure", "window", "no wave", "short wave", "cut", "garbled",
+                                  "model"])
 def test_faults_fail(bench, case):
     if case == "timestep":
         result = bench(log=LOG + "doAnalyses: TRAN:  Timestep too small; time = 7.79e-07\n")
@@ -186,6 +206,8 @@ def test_faults_fail(bench, case):
         result = bench(frames=12)
     elif case == "cut":
         result = bench(rows=20000)
+    elif case == "model":
+        result = bench(model_log=("model_ratios.log", "b3p =", "b3p :"))
     else:
         result = bench(corrupt=True)
     assert result.returncode != 0

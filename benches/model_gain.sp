@@ -1,0 +1,138 @@
+Model parameters: gain of both OTAs across their output swing
+.param vdd=1.2
+.param vt1=0 vt2=0
+
+* SUPPLY, BIAS AND LEVELS
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp ravix_bias
+vrp refp_s 0 0.40
+vrn refn_s 0 0.10
+vic vicm_s 0 0.25
+voc vocm_s 0 0.30
+rrp refp_s refp 100
+rrn refn_s refn 100
+ric vicm_s vicm 100
+roc vocm_s vocm 100
+crp refp 0 50p
+crn refn 0 50p
+cic vicm 0 50p
+coc vocm 0 50p
+
+* STATIC INTEGRATION PHASE FOR BOTH OTAS
+vp1 p1 0 0
+vp1d p1d 0 0
+vp2 p2 0 {vdd}
+vp2d p2d 0 {vdd}
+vv1 v1 0 {vdd}
+vv1b v1b 0 0
+vinp vinp 0 0.25
+vinn vinn 0 0.25
+
+* FIRST OTA, LOOP BROKEN AT ITS INPUTS
+* As in the OTA1 bench: voltage injection at the gates, the second integrator's input as load, a
+* differential DC feedback through 1e12 H that vt offsets across the swing, averaged CMFB refresh.
+xota vdd 0 ip in outp outn vocm vbn vbp p1 p2 ravix_ota1
+xsc vdd 0 vinp vinn refp refn vicm v1 v1b p1 p1d p2 p2d gp gn outp outn ravix_sc1
+xwgp gp 0 cparasitic c=5f
+xwgn gn 0 cparasitic c=7f
+xwop outp 0 cparasitic c=4.4f
+xwon outn 0 cparasitic c=9.4f
+vjp ip gp dc 0 ac 0.5
+vjn in gn dc 0 ac 0.5 180
+xsc2 vdd 0 outp outn refp refn vicm v1 v1b p1 p1d p2 p2d g2p g2n o2p o2n ravix_sc2
+vo2p o2p 0 0.3
+vo2n o2n 0 0.3
+ec2p g2pd 0 vol='0.25'
+lc2p g2pd g2p 1e12
+ec2n g2nd 0 vol='0.25'
+lc2n g2nd g2n 1e12
+vvt1 vt1 0 {vt1}
+efp fp 0 vol='0.25 + 0.5*(v(vt1) - v(outp) + v(outn))'
+efn fn 0 vol='0.25 - 0.5*(v(vt1) - v(outp) + v(outn))'
+lfp fp gp 1e12
+lfn fn gn 1e12
+gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+gsgp 0 gp cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
+gsgn 0 gn cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
+
+* SECOND OTA, LOOP BROKEN AT ITS INPUTS
+* As in the OTA2 bench in its integration phase. The array and the quantizer load x2 with capacitance
+* alone, which a DC gain does not see, so they are left out.
+xota2 vdd 0 ip2 in2 out2p out2n vocm vbn vbp p1 p2 ravix_ota2
+xsc2b vdd 0 x1p x1n refp refn vicm v1 v1b p1 p1d p2 p2d gp2 gn2 out2p out2n ravix_sc2
+vx1p x1p 0 0.3
+vx1n x1n 0 0.3
+xwgp2 gp2 0 cparasitic c=10f
+xwgn2 gn2 0 cparasitic c=10f
+xwop2 out2p 0 cparasitic c=20f
+xwon2 out2n 0 cparasitic c=20f
+vjp2 ip2 gp2 dc 0 ac 0.5
+vjn2 in2 gn2 dc 0 ac 0.5 180
+vvt2 vt2 0 {vt2}
+efp2 fp2 0 vol='0.25 + 0.5*(v(vt2) - v(out2p) + v(out2n))'
+efn2 fn2 0 vol='0.25 - 0.5*(v(vt2) - v(out2p) + v(out2n))'
+lfp2 fp2 gp2 1e12
+lfn2 fn2 gn2 1e12
+gsc2 0 xota2.ctrl cur='2*20e6*100f*(v(xota2.vcmr) + (v(out2p)+v(out2n))/2 - v(vocm) - v(xota2.ctrl))'
+gsgp2 0 gp2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
+gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
+
+* STARTING GUESS
+* Typical levels and the outputs where vt puts them. Without them every point costs seconds of gmin
+* stepping, and the outputs' guesses follow vt because an operating point does not start from the last.
+.nodeset v(outp)={0.302+vt1/2} v(outn)={0.302-vt1/2} v(out2p)={0.294+vt2/2} v(out2n)={0.294-vt2/2}
+.nodeset v(gp)=0.25 v(gn)=0.25 v(gp2)=0.25 v(gn2)=0.25
+.nodeset v(vbn)=0.420 v(vbp)={vdd-0.592} v(xbias.ns)=0.098 v(xbias.sense)=0.016 v(xota.tail)={vdd-0.532}
+.nodeset v(xota.fp)=0.327 v(xota.fn)=0.327 v(xota.xp)={vdd-0.492} v(xota.xn)={vdd-0.492} v(xota.zp)={vdd-0.492}
+.nodeset v(xota.zn)={vdd-0.492} v(xota.vnc)={vdd-0.483} v(xota.vp2)=0.563 v(xota.vn2)=0.296 v(xota.nb)=0.329
+.nodeset v(xota.ctrl)=0.272 v(xota.vcmr)=0.270 v(xota.cmp)=0.594 v(xota.cn)=0.373 v(xota.bp)=0.270
+.nodeset v(xota.bn)=0.270 v(xota.tp)=0.300 v(xota.tn)=0.300 v(xota2.tail)={vdd-0.533} v(xota2.fp)=0.334
+.nodeset v(xota2.fn)=0.334 v(xota2.xp)={vdd-0.484} v(xota2.xn)={vdd-0.484} v(xota2.zp)={vdd-0.484} v(xota2.zn)={vdd-0.484}
+.nodeset v(xota2.vnc)={vdd-0.483} v(xota2.vp2)=0.563 v(xota2.vn2)=0.271 v(xota2.nb)=0.329 v(xota2.ctrl)=0.269
+.nodeset v(xota2.vcmr)=0.274 v(xota2.cmp)=0.596 v(xota2.cn)=0.376 v(xota2.bp)=0.269 v(xota2.bn)=0.269
+.nodeset v(xota2.tp)=0.294 v(xota2.tn)=0.294
+
+.control
+set noaskquit
+let fcap = 2*pi*1e6
+
+* GAIN ACROSS THE SWING
+* Five points of each curve: OTA1 to 0.38 V of differential output, OTA2 to 0.45 V. The mismatch of the
+* sample stays across reset.
+alterparam vt1=-0.38
+alterparam vt2=-0.45
+reset
+ac lin 1 10 10
+let ota1_gain_vod_m380_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
+let ota2_gain_vod_m450_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))
+print ota1_gain_vod_m380_db ota2_gain_vod_m450_db
+alterparam vt1=-0.228
+alterparam vt2=-0.27
+reset
+ac lin 1 10 10
+let ota1_gain_vod_m228_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
+let ota2_gain_vod_m270_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))
+print ota1_gain_vod_m228_db ota2_gain_vod_m270_db
+alterparam vt1=0
+alterparam vt2=0
+reset
+ac lin 1 10 10
+let ota1_gain_vod_p000_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
+let ota2_gain_vod_p000_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))
+print ota1_gain_vod_p000_db ota2_gain_vod_p000_db
+alterparam vt1=0.228
+alterparam vt2=0.27
+reset
+ac lin 1 10 10
+let ota1_gain_vod_p228_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
+let ota2_gain_vod_p270_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))
+print ota1_gain_vod_p228_db ota2_gain_vod_p270_db
+alterparam vt1=0.38
+alterparam vt2=0.45
+reset
+ac lin 1 10 10
+let ota1_gain_vod_p380_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
+let ota2_gain_vod_p450_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))
+print ota1_gain_vod_p380_db ota2_gain_vod_p450_db
+.endc
+.end
