@@ -1,5 +1,4 @@
 Model parameters: gain of both OTAs across their output swing
-.param vdd=1.2
 .param vt1=0 vt2=0
 
 * SUPPLY, BIAS AND LEVELS
@@ -46,6 +45,9 @@ ec2p g2pd 0 vol='0.25'
 lc2p g2pd g2p 1e12
 ec2n g2nd 0 vol='0.25'
 lc2n g2nd g2n 1e12
+* The shorted Cs2 bottom plates float in this phase. p1 puts them at x1 every cycle in the converter, and
+* 1 Gohm to vocm stands in for that, since left floating they cost each operating point hundreds of iterations.
+rb2 xsc2.bsp vocm 1g
 vvt1 vt1 0 {vt1}
 efp fp 0 vol='0.25 + 0.5*(v(vt1) - v(outp) + v(outn))'
 efn fn 0 vol='0.25 - 0.5*(v(vt1) - v(outp) + v(outn))'
@@ -73,24 +75,35 @@ efp2 fp2 0 vol='0.25 + 0.5*(v(vt2) - v(out2p) + v(out2n))'
 efn2 fn2 0 vol='0.25 - 0.5*(v(vt2) - v(out2p) + v(out2n))'
 lfp2 fp2 gp2 1e12
 lfn2 fn2 gn2 1e12
+rb2b xsc2b.bsp vocm 1g
 gsc2 0 xota2.ctrl cur='2*20e6*100f*(v(xota2.vcmr) + (v(out2p)+v(out2n))/2 - v(vocm) - v(xota2.ctrl))'
 gsgp2 0 gp2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 
 * STARTING GUESS
-* Typical levels and the outputs where vt puts them. Without them every point costs seconds of gmin
-* stepping, and the outputs' guesses follow vt because an operating point does not start from the last.
+* Levels fitted through the typical and the two extreme corners, against supply and temperature (temp_c comes
+* from the bench script), with the outputs where vt puts them. Without them every point costs seconds of gmin
+* stepping, because an operating point after reset does not start from the last one.
+.param temp_c=27
+* The stack nodes inside the second integrators' DAC-select gates float when cold and cost hundreds of iterations.
+.nodeset v(xsc2.xan.net2)=0 v(xsc2.xan.net4)={vdd} v(xsc2.xap.net2)=0 v(xsc2.xap.net4)=0
+.nodeset v(xsc2b.xan.net2)=0 v(xsc2b.xan.net4)={vdd} v(xsc2b.xap.net2)=0 v(xsc2b.xap.net4)=0
 .nodeset v(outp)={0.302+vt1/2} v(outn)={0.302-vt1/2} v(out2p)={0.294+vt2/2} v(out2n)={0.294-vt2/2}
 .nodeset v(gp)=0.25 v(gn)=0.25 v(gp2)=0.25 v(gn2)=0.25
-.nodeset v(vbn)=0.420 v(vbp)={vdd-0.592} v(xbias.ns)=0.098 v(xbias.sense)=0.016 v(xota.tail)={vdd-0.532}
-.nodeset v(xota.fp)=0.327 v(xota.fn)=0.327 v(xota.xp)={vdd-0.492} v(xota.xn)={vdd-0.492} v(xota.zp)={vdd-0.492}
-.nodeset v(xota.zn)={vdd-0.492} v(xota.vnc)={vdd-0.483} v(xota.vp2)=0.563 v(xota.vn2)=0.296 v(xota.nb)=0.329
-.nodeset v(xota.ctrl)=0.272 v(xota.vcmr)=0.270 v(xota.cmp)=0.594 v(xota.cn)=0.373 v(xota.bp)=0.270
-.nodeset v(xota.bn)=0.270 v(xota.tp)=0.300 v(xota.tn)=0.300 v(xota2.tail)={vdd-0.533} v(xota2.fp)=0.334
-.nodeset v(xota2.fn)=0.334 v(xota2.xp)={vdd-0.484} v(xota2.xn)={vdd-0.484} v(xota2.zp)={vdd-0.484} v(xota2.zn)={vdd-0.484}
-.nodeset v(xota2.vnc)={vdd-0.483} v(xota2.vp2)=0.563 v(xota2.vn2)=0.271 v(xota2.nb)=0.329 v(xota2.ctrl)=0.269
-.nodeset v(xota2.vcmr)=0.274 v(xota2.cmp)=0.596 v(xota2.cn)=0.376 v(xota2.bp)=0.269 v(xota2.bn)=0.269
-.nodeset v(xota2.tp)=0.294 v(xota2.tn)=0.294
+.nodeset v(xota.tp)=0.30 v(xota.tn)=0.30 v(xota2.tp)=0.295 v(xota2.tn)=0.295
+.nodeset v(vbn)={0.420-0.805*(vdd-1.2)+1.052e-3*(temp_c-27)} v(vbp)={0.608+1.271*(vdd-1.2)-0.465e-3*(temp_c-27)} v(xbias.ns)={0.098-0.178*(vdd-1.2)+0.805e-3*(temp_c-27)}
+.nodeset v(xota.tail)={0.668-0.059*(vdd-1.2)-0.676e-3*(temp_c-27)} v(xota.fp)={0.327-0.398*(vdd-1.2)+0.310e-3*(temp_c-27)} v(xota.fn)={0.327-0.398*(vdd-1.2)+0.310e-3*(temp_c-27)}
+.nodeset v(xota.xp)={0.708+1.127*(vdd-1.2)+0.256e-3*(temp_c-27)} v(xota.xn)={0.708+1.127*(vdd-1.2)+0.256e-3*(temp_c-27)} v(xota.zp)={0.708+1.127*(vdd-1.2)+0.256e-3*(temp_c-27)}
+.nodeset v(xota.zn)={0.708+1.127*(vdd-1.2)+0.256e-3*(temp_c-27)} v(xota.vnc)={0.717-1.247*(vdd-1.2)+1.037e-3*(temp_c-27)} v(xota.vp2)={0.563+1.246*(vdd-1.2)-0.725e-3*(temp_c-27)}
+.nodeset v(xota.vn2)={0.296-0.550*(vdd-1.2)+0.366e-3*(temp_c-27)} v(xota.nb)={0.329-0.582*(vdd-1.2)+0.489e-3*(temp_c-27)} v(xota.ctrl)={0.272-0.546*(vdd-1.2)+0.120e-3*(temp_c-27)}
+.nodeset v(xota.vcmr)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota.cmp)={0.594+1.495*(vdd-1.2)-0.839e-3*(temp_c-27)} v(xota.cn)={0.373-0.490*(vdd-1.2)+0.690e-3*(temp_c-27)}
+.nodeset v(xota.bp)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota.bn)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota2.tail)={0.667-0.057*(vdd-1.2)-0.687e-3*(temp_c-27)}
+.nodeset v(xota2.fp)={0.334-0.389*(vdd-1.2)+0.307e-3*(temp_c-27)} v(xota2.fn)={0.334-0.389*(vdd-1.2)+0.307e-3*(temp_c-27)} v(xota2.xp)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)}
+.nodeset v(xota2.xn)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)} v(xota2.zp)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)} v(xota2.zn)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)}
+.nodeset v(xota2.vnc)={0.717-1.247*(vdd-1.2)+1.037e-3*(temp_c-27)} v(xota2.vp2)={0.563+1.246*(vdd-1.2)-0.726e-3*(temp_c-27)} v(xota2.vn2)={0.271-0.454*(vdd-1.2)-0.016e-3*(temp_c-27)}
+.nodeset v(xota2.nb)={0.329-0.582*(vdd-1.2)+0.489e-3*(temp_c-27)} v(xota2.ctrl)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)} v(xota2.vcmr)={0.274-0.459*(vdd-1.2)+0.002e-3*(temp_c-27)}
+.nodeset v(xota2.cmp)={0.596+1.492*(vdd-1.2)-0.805e-3*(temp_c-27)} v(xota2.cn)={0.376-0.474*(vdd-1.2)+0.679e-3*(temp_c-27)} v(xota2.bp)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)}
+.nodeset v(xota2.bn)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)}
 
 .control
 set noaskquit
@@ -116,6 +129,16 @@ print ota1_gain_vod_m228_db ota2_gain_vod_m270_db
 alterparam vt1=0
 alterparam vt2=0
 reset
+
+* FIRST-INTEGRATOR OFFSET
+* At vt = 0 the DC feedback holds the OTA's output at its offset, which is the integrator's input-referred
+* offset: the summing nodes differ by it when the output is balanced, and Cs1's top plate takes that
+* difference against the vicm that it left in p1.
+op
+let int1_offset_mv = (v(outp) - v(outn))*1e3
+let int1_offset_pct_fs = (v(outp) - v(outn))/0.30*100
+let x1cm_mv = (v(outp) + v(outn))/2*1e3
+print x1cm_mv int1_offset_mv int1_offset_pct_fs
 ac lin 1 10 10
 let ota1_gain_vod_p000_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
 let ota2_gain_vod_p000_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))

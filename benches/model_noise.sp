@@ -1,4 +1,4 @@
-Model parameters: noise of both integrators from .noise in each phase, and the first integrator's offset
+Model parameters: noise of both integrators, estimated from .noise in each phase
 .param ph1=1
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise is
 * estimated from .noise with the switches held static in each phase (read by scripts/model.py).
@@ -86,15 +86,15 @@ ecs2 cs2 0 vol='v(xint2.xsc.tsp) - v(xint2.xsc.bsp) + 0.8*(v(xint2.xsc.tsp) - v(
 * STARTING GUESS
 * Typical levels, which save the operating point its gmin stepping.
 .nodeset v(vbn)=0.42 v(vbp)={vdd-0.59} v(x1p)=0.30 v(x1n)=0.30 v(xint1.gp)=0.25 v(xint1.gn)=0.25
-.nodeset v(xint1.xota_ctrl)=0.32 v(xint1.xota_cmp)={vdd-0.61} v(xint1.xota_vcmr)=0.32 v(xint1.xota_vn2)=0.32
+.nodeset v(xint1.xota_ctrl)=0.32 v(xint1.xota_cmp)={vdd-0.607} v(xint1.xota_vcmr)=0.32 v(xint1.xota_vn2)=0.32
 .nodeset v(xint1.xota_xp)={vdd-0.49} v(xint1.xota_xn)={vdd-0.49} v(xint1.xota_zp)={vdd-0.49} v(xint1.xota_zn)={vdd-0.49}
-.nodeset v(xint1.xota_fp)=0.32 v(xint1.xota_fn)=0.32 v(xint1.xota_tail)={vdd-0.54} v(xint1.xota_vnc)={vdd-0.48}
-.nodeset v(xint1.xota_vp2)={vdd-0.70} v(xint1.xota_nb)=0.33
-.nodeset v(x2p)=0.294 v(x2n)=0.294 v(xint2.gp)=0.25 v(xint2.gn)=0.25 v(xint2.xota.tail)={vdd-0.533}
+.nodeset v(xint1.xota_fp)=0.32 v(xint1.xota_fn)=0.32 v(xint1.xota_tail)=0.69 v(xint1.xota_vnc)=0.76
+.nodeset v(xint1.xota_vp2)={vdd-0.637} v(xint1.xota_nb)=0.33
+.nodeset v(x2p)=0.294 v(x2n)=0.294 v(xint2.gp)=0.25 v(xint2.gn)=0.25 v(xint2.xota.tail)=0.69
 .nodeset v(xint2.xota.fp)=0.334 v(xint2.xota.fn)=0.334 v(xint2.xota.xp)={vdd-0.484} v(xint2.xota.xn)={vdd-0.484}
-.nodeset v(xint2.xota.zp)={vdd-0.484} v(xint2.xota.zn)={vdd-0.484} v(xint2.xota.vnc)={vdd-0.483}
-.nodeset v(xint2.xota.vp2)=0.563 v(xint2.xota.vn2)=0.271 v(xint2.xota.nb)=0.329 v(xint2.xota.ctrl)=0.269
-.nodeset v(xint2.xota.vcmr)=0.274 v(xint2.xota.cmp)=0.596 v(xint2.xota.cn)=0.376
+.nodeset v(xint2.xota.zp)={vdd-0.484} v(xint2.xota.zn)={vdd-0.484} v(xint2.xota.vnc)=0.76
+.nodeset v(xint2.xota.vp2)={vdd-0.637} v(xint2.xota.vn2)=0.271 v(xint2.xota.nb)=0.329 v(xint2.xota.ctrl)=0.269
+.nodeset v(xint2.xota.vcmr)=0.274 v(xint2.xota.cmp)={vdd-0.604} v(xint2.xota.cn)=0.376
 
 .control
 set noaskquit
@@ -110,16 +110,9 @@ noise v(cs2) vip dec 10 1meg 10g
 setplot noise3
 wrdata model_int2_p1.txt onoise_spectrum
 
-* INTEGRATION PHASE AND OFFSET
-* The DC feedback holds x1 at the first OTA's offset in this phase, which is the integrator's
-* input-referred offset.
+* INTEGRATION PHASE
 alterparam ph1=0
 reset
-op
-let int1_offset_mv = (v(x1p) - v(x1n))*1e3
-let int1_offset_pct_fs = (v(x1p) - v(x1n))/0.30*100
-let x1cm_mv = (v(x1p) + v(x1n))/2*1e3
-print x1cm_mv int1_offset_mv int1_offset_pct_fs
 noise v(cs1) vip dec 10 1meg 10g
 setplot noise5
 wrdata model_int1_p2.txt onoise_spectrum

@@ -1,5 +1,4 @@
 Model parameters: capacitor ratios of both integrators, array weights and reference decoupling
-.param vdd=1.2
 
 vdd vdd 0 {vdd}
 
@@ -67,8 +66,7 @@ vdec dec 0 dc 0.40 ac 0
 .control
 set noaskquit
 let fcap = 2*pi*1e6
-op
-let vsup = v(vdd)
+let vsup = @vdd[dc]
 set vsupply = "$&vsup"
 
 * SAMPLING PHASE: INPUT CAPACITORS

@@ -406,10 +406,12 @@ alone moves the SNDR by less than the spread between tones.
 Offsets
 ~~~~~~~
 
-The ``offsets`` bench measures the three untrimmed offsets in one run of two decks: the first integrator's
+The three untrimmed offsets were first measured by an ``offsets`` bench of two decks: the first integrator's
 operating point in the integration phase, where a DC feedback through 1 kohm holds x1 at the OTA's offset, and
 both comparators, loaded as in the converter and bisected at once, one strobe a step over +-40 mV
-(0.31 mV resolution). An offset at the edge of the search fails the run. A run costs about 0.1 core-minute.
+(0.31 mV resolution). An offset at the edge of the search fails the run. The model bench now prints the same
+three figures from its own block runs (Behavioural model, below), and the table of samples further down is the
+record of the ``offsets`` bench.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,10 @@
 import math
 import re
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from ravix.bench import ROOT, BenchError, build_deck, check_log, read_measures, run_ngspice
+from ravix.bench import ROOT, BenchError, build_deck, check_log, float_setting, read_measures, run_ngspice
 from ravix.loop import GainCurve
 from ravix.recombine import FULL_SCALE
 from ravix.model import Parameters, dc_output
@@ -28,7 +27,7 @@ BLOCK_FIGURES = (["cs1p_in", "cs1n_in", "cs1p_dac", "cs1n_dac", "ci1p", "ci1n", 
                   "ci2p", "ci2n", "cx2p", "cx2n", "array_p", "array_n", "gammap", "gamman", "top_p", "top_n",
                   "decoupling"]
                  + [f"{group}{side}" for group in GROUPS for side in "pn"])
-NOISE_FIGURES = ["int1_offset_mv", "int1_offset_pct_fs", "x1cm_mv"]
+OFFSET_FIGURES = ["int1_offset_mv", "int1_offset_pct_fs", "x1cm_mv"]
 COMPARATOR_FIGURES = ["quantizer_offset_mv", "sarcomp_offset_mv"]
 NOISE_FILES = ("model_int1_p1.txt", "model_int1_p2.txt", "model_int2_p1.txt", "model_int2_p2.txt")
 FLICKER_FILE = "model_int1_devices.raw"
@@ -48,17 +47,18 @@ def decoupling_lines():
 
 # RUNS
 def run_decks(settings, decks):
-    """Runs each template in the run folder; returns the logs by template name and the CPU seconds."""
+    """Runs each template in the run folder; returns the logs and the CPU seconds, by template name."""
     logs = {}
-    cpu = 0.0
+    cpu = {}
     for template in decks:
         extra = decoupling_lines() if template == RATIOS else ()
+        params = [("temp_c", f"{float_setting(settings, 'temp'):g}")] if template == GAIN else []
         deck = settings.folder / template.name
-        deck.write_text(build_deck(template, settings, extra=extra))
+        deck.write_text(build_deck(template, settings, params=params, extra=extra))
         run = run_ngspice(deck, deck.with_suffix(".log"))
         check_log(run.log)
         logs[template.name] = run.log
-        cpu += run.cpu_seconds
+        cpu[template.name] = run.cpu_seconds
     return logs, cpu
 
 
@@ -67,6 +67,7 @@ def block_figures(gain_log, ratio_log):
     check_log(gain_log)
     check_log(ratio_log)
     figures = read_measures(ratio_log, BLOCK_FIGURES)
+    figures.update(read_measures(gain_log, OFFSET_FIGURES))
     curves = {"ota1": {}, "ota2": {}}
     for line in gain_log.splitlines():
         name, _, value = line.partition("=")
@@ -91,7 +92,7 @@ def comparator_figures(log):
 
 def noise_figures(log, folder):
     check_log(log)
-    figures = read_measures(log, NOISE_FIGURES)
+    figures = {}
     folder = Path(folder)
     for name in NOISE_FILES:
         figures[name[len("model_"):-len(".txt")] + "_v2"] = integrate_density(*read_spectrum(folder / name),
@@ -132,14 +133,13 @@ def parameters(blocks, noise=None, comparators=None):
     beta = mean(blocks["cx2p"] / array_p, blocks["cx2n"] / array_n)
     share = mean(array_p / blocks["top_p"], array_n / blocks["top_n"])
 
-    values = dict(a1=a1, a1_in=a1_in, a2=a2, b2=b2, gamma=gamma, beta=beta,
-                  weights=tuple(weights), array_share=share, gain1=blocks["ota1"],
+    values = dict(a1=a1, a1_in=a1_in, a2=a2, b2=b2, gamma=gamma, beta=beta, weights=tuple(weights),
+                  array_share=share, int1_offset_v=blocks["int1_offset_mv"] * 1e-3, gain1=blocks["ota1"],
                   gain2=blocks["ota2"], cs1_f=mean(blocks["cs1p_dac"], blocks["cs1n_dac"]),
                   cd2_f=mean(blocks["cd2p"], blocks["cd2n"]), decoupling_f=blocks["decoupling"])
 
     if noise is not None:
-        values.update(int1_offset_v=noise["int1_offset_mv"] * 1e-3,
-                      int1_noise_v2=noise["int1_p1_v2"] + noise["int1_p2_v2"],
+        values.update(int1_noise_v2=noise["int1_p1_v2"] + noise["int1_p2_v2"],
                       int1_flicker_v2=noise["int1_flicker_v2"],
                       int2_noise_v2=noise["int2_p1_v2"] + noise["int2_p2_v2"])
     if comparators is not None:
@@ -156,22 +156,24 @@ def measure(settings, with_noise=True, with_comparators=True):
     decks = [GAIN, RATIOS] + ([NOISE] if with_noise else []) + ([COMPARATORS] if with_comparators else [])
     logs, cpu = run_decks(settings, decks)
     figures = block_figures(logs[GAIN.name], logs[RATIOS.name])
+    for name, seconds in cpu.items():
+        figures[name[len("model_"):-len(".sp")] + "_cpu_seconds"] = seconds
     noise = noise_figures(logs[NOISE.name], settings.folder) if with_noise else None
     comparators = comparator_figures(logs[COMPARATORS.name]) if with_comparators else None
     for extra in (noise, comparators):
         if extra:
             figures.update(extra)
-    return figures, parameters(figures, noise, comparators), cpu
+    return figures, parameters(figures, noise, comparators), sum(cpu.values())
 
 
 def model_dc_word(settings, vin_fs):
     """The model's mean output word (loop units) at a DC input of vin_fs, and the CPU seconds it took.
 
     It carries the leak, capacitor ratios, array weights, reference kick and first-integrator offset of the
-    blocks at the settings' corner. Noise is left out, since the mean of a long record averages it away.
+    blocks at the settings' corner. Noise and the comparators are left out: the mean of a long record
+    averages the noise away, and the loop shapes the comparators' offsets.
     """
-    figures, params, cpu = measure(settings, with_comparators=False)
-    params = replace(params, int1_noise_v2=0.0, int1_flicker_v2=0.0, int2_noise_v2=0.0)
+    figures, params, cpu = measure(settings, with_noise=False, with_comparators=False)
     return dc_output(params, vin_fs), cpu
 
 

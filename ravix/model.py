@@ -196,8 +196,11 @@ def run_loop(params, u, x1_start=1e-3, x2_start=0.0, seed=NOISE_SEED):
 
         sampled = u_list[n] + noise1_list[n]
         level = 1.0 - kick_fixed + kick_dac * 2.0 * sampled * bit
-        index1 = min(max(int((x1 + TERMS_SPAN) * scale + 0.5), 0), last)
-        index2 = min(max(int((x2 + TERMS_SPAN) * scale + 0.5), 0), last)
+        index1 = int((x1 + TERMS_SPAN) * scale + 0.5)
+        index2 = int((x2 + TERMS_SPAN) * scale + 0.5)
+        if not (0 <= index1 <= last and 0 <= index2 <= last):
+            index1 = min(max(index1, 0), last)
+            index2 = min(max(index2, 0), last)
         x1, x2 = (pole1[index1] * x1 + charge1[index1] * (a1_in * sampled - a1 * level * bit),
                   pole2[index2] * x2 + charge2[index2] * (a2 * (x1 + noise2_list[n]) - b2 * level * bit))
 
@@ -296,7 +299,7 @@ def mean_sndr(params, amplitude_dbfs=-6.0, tones=TONES, words=WORDS):
     return 10.0 * math.log10(signal_v2(amplitude_dbfs) / float(np.mean(errors)))
 
 
-def error_lines(params, amplitude_dbfs=-6.0, tones=TONES, words=WORDS):
+def error_lines(params, amplitude_dbfs=-6.0, tones=(SIGNAL_BIN,), words=WORDS):
     """In-band error power (differential V^2 at the input) that each source adds, mean over the tones.
 
     Quantization is the ideal loop's. The noise of both integrators is the folded-noise estimate from
@@ -313,7 +316,7 @@ def error_lines(params, amplitude_dbfs=-6.0, tones=TONES, words=WORDS):
                               for tone in tones]))
 
     full = mean_error(params)
-    lines = {"total": full, "quantization": mean_error(ideal),
+    lines = {"full": full, "quantization": mean_error(ideal),
              "int1_noise": in_band_v2(params.int1_noise_v2, 0.0, params.int1_flicker_v2),
              "int2_noise": first_order_in_band_v2(params.int2_noise_v2, params.a1)}
     for source in SOURCES:

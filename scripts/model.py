@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import resource
 import sys
 from pathlib import Path
@@ -22,14 +21,14 @@ def cpu_seconds():
 
 
 def model_figures(params):
-    """The model's figures at one corner and sample: SNDR at -6 dBFS, its peak over level, and the
-    in-band line of each error source."""
-    lines = model.error_lines(params, -6.0)
-    figures = {"sndr_db": 10.0 * math.log10(model.signal_v2(-6.0) / lines["total"])}
+    """The model's figures at one corner and sample: SNDR at -6 dBFS over three tones, its peak over level,
+    and the in-band line of each error source."""
+    sndr = model.mean_sndr(params, -6.0)
+    figures = {"sndr_db": sndr, "error_v2": model.error_v2(sndr, -6.0)}
     curve = model.sndr_curve(params, LEVELS_DBFS)
     level, peak = max(curve, key=lambda point: point[1])
     figures.update(peak_sndr_db=peak, peak_level_dbfs=level)
-    figures.update({f"{source}_v2": value for source, value in lines.items()})
+    figures.update({f"{source}_v2": value for source, value in model.error_lines(params, -6.0).items()})
     return figures
 
 
@@ -55,6 +54,8 @@ def main_blocks():
     figures, params, ngspice_cpu = measure(settings)
     result = parameter_figures(params, figures)
     result.update(model_figures(params))
+    for deck in ("gain", "ratios", "noise", "comparators"):
+        result[f"{deck}_cpu_seconds"] = figures[f"{deck}_cpu_seconds"]
     result["ngspice_cpu_seconds"] = ngspice_cpu
     result["cpu_seconds"] = cpu_seconds()
     print(format_figures(result))
