@@ -63,6 +63,16 @@ vr3d0 r3d0 0 0
 vdec dec 0 dc 0.40 ac 0
 
 
+* STARTING GUESS
+* Inner nodes of the logic gates, which float in their stacks when cold and cost the first operating point
+* about a thousand iterations.
+.nodeset v(xr1.xan_net1)={vdd} v(xr1.xan_net2)=0.09 v(xr1.xap_net1)={vdd} v(xr1.xap_net2)=0.89 v(xr2.xan.net2)=0.08
+.nodeset v(xr2.xan.net4)={vdd} v(xr2.xap.net2)=0.89 v(xr2.xap.net4)={vdd} v(xr3.xb0h.net1)={vdd} v(xr3.xb0l.net1)={vdd}
+.nodeset v(xr3.xb1h.net1)={vdd} v(xr3.xb1l.net1)={vdd} v(xr3.xb2h.net1)={vdd} v(xr3.xb2l.net1)={vdd} v(xr3.xb3h.net1)={vdd}
+.nodeset v(xr3.xb3l.net1)={vdd} v(xr3.xb4h.net1)={vdd} v(xr3.xb4l.net1)={vdd} v(xr3.xb5h.net1)={vdd} v(xr3.xb5l.net1)={vdd}
+.nodeset v(xr3.xgh.net2)=0 v(xr3.xgh.net4)={vdd} v(xr3.xgl.net2)=0.08 v(xr3.xgl.net4)={vdd} v(xr3.xs0.net2)=0.07
+.nodeset v(xr3.xs0.net3)=0 v(xr3.xt0.net1)=0.07 v(xr3c.xnandq.net1)=0.46 v(xr3c.xnandqb.net1)=0.46
+
 .control
 set noaskquit
 let fcap = 2*pi*1e6

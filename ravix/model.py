@@ -77,7 +77,7 @@ class Parameters:
         self.weights = tuple(float(w) for w in weights)
 
     def reference_kick(self):
-        """Differential DAC level lost per farad of charge drawn, over VR.
+        """Share of the differential DAC level lost per farad of capacitance that a DAC switches onto a reference.
 
         Each p2 the DAC capacitors pull the decoupled reference by their charge over the decoupling, and
         what is left of it through the source impedance when p2 ends is what the integrators take.

@@ -123,7 +123,7 @@ def bench(tmp_path):
     environ = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", FAKE_SOURCE=str(source),
                    FAKE_MODEL=str(model_cases), FAKE_FLICKER=str(ROOT / "tests" / "cases" / "noise_summary.txt"),
                    SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
-                   SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_VIN_FS="0.5")
+                   SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27", SIGNOFF_VIN_FS="0.5")
 
     def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False, stop_at=None, model_log=None):
         environ.pop("FAKE_STOP_AT_XTRTOL", None)
@@ -166,6 +166,7 @@ def test_ideal_converter(bench, tmp_path):
     assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck
     assert values["attempts"] == 1
     assert 0.0 <= values["model_agreement_pct_fs"] < 0.5
+    assert ".param temp_c=27" in (tmp_path / "run" / "model_gain.sp").read_text().splitlines()
     assert values["model_word"] == pytest.approx(0.25, abs=0.005)
 
 
