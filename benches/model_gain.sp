@@ -130,15 +130,6 @@ alterparam vt1=0
 alterparam vt2=0
 reset
 
-* FIRST-INTEGRATOR OFFSET
-* At vt = 0 the DC feedback holds the OTA's output at its offset, which is the integrator's input-referred
-* offset: the summing nodes differ by it when the output is balanced, and Cs1's top plate takes that
-* difference against the vicm that it left in p1.
-op
-let int1_offset_mv = (v(outp) - v(outn))*1e3
-let int1_offset_pct_fs = (v(outp) - v(outn))/0.30*100
-let x1cm_mv = (v(outp) + v(outn))/2*1e3
-print x1cm_mv int1_offset_mv int1_offset_pct_fs
 ac lin 1 10 10
 let ota1_gain_vod_p000_db = db((v(outp)-v(outn))/(v(ip)-v(in)))
 let ota2_gain_vod_p000_db = db((v(out2p)-v(out2n))/(v(ip2)-v(in2)))

@@ -1,4 +1,4 @@
-Model parameters: noise of both integrators, estimated from .noise in each phase
+Model parameters: noise of both integrators from .noise in each phase, and the first integrator's offset
 .param ph1=1
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise is
 * estimated from .noise with the switches held static in each phase (read by scripts/model.py).
@@ -110,9 +110,16 @@ noise v(cs2) vip dec 10 1meg 10g
 setplot noise3
 wrdata model_int2_p1.txt onoise_spectrum
 
-* INTEGRATION PHASE
+* INTEGRATION PHASE AND OFFSET
+* The DC feedback holds x1 at the first OTA's offset in this phase, which is the drawn integrator's
+* input-referred offset: Cs1's top plate meets the summing node, which sits that far from the vicm it left in p1.
 alterparam ph1=0
 reset
+op
+let int1_offset_mv = (v(x1p) - v(x1n))*1e3
+let int1_offset_pct_fs = (v(x1p) - v(x1n))/0.30*100
+let x1cm_mv = (v(x1p) + v(x1n))/2*1e3
+print x1cm_mv int1_offset_mv int1_offset_pct_fs
 noise v(cs1) vip dec 10 1meg 10g
 setplot noise5
 wrdata model_int1_p2.txt onoise_spectrum

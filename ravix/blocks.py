@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -67,7 +68,6 @@ def block_figures(gain_log, ratio_log):
     check_log(gain_log)
     check_log(ratio_log)
     figures = read_measures(ratio_log, BLOCK_FIGURES)
-    figures.update(read_measures(gain_log, OFFSET_FIGURES))
     curves = {"ota1": {}, "ota2": {}}
     for line in gain_log.splitlines():
         name, _, value = line.partition("=")
@@ -92,7 +92,7 @@ def comparator_figures(log):
 
 def noise_figures(log, folder):
     check_log(log)
-    figures = {}
+    figures = read_measures(log, OFFSET_FIGURES)
     folder = Path(folder)
     for name in NOISE_FILES:
         figures[name[len("model_"):-len(".txt")] + "_v2"] = integrate_density(*read_spectrum(folder / name),
@@ -110,7 +110,7 @@ def _positive(figures, names):
 
 def parameters(blocks, noise=None, comparators=None):
     """Model parameters from the figures of the block runs. Without noise or comparator figures those
-    sources stay ideal, as the DC agreement needs none of them."""
+    sources, and without noise figures the first integrator's offset, stay ideal."""
     _positive(blocks, BLOCK_FIGURES)
     mean = lambda first, second: (first + second) / 2.0  # noqa: E731
 
@@ -134,12 +134,13 @@ def parameters(blocks, noise=None, comparators=None):
     share = mean(array_p / blocks["top_p"], array_n / blocks["top_n"])
 
     values = dict(a1=a1, a1_in=a1_in, a2=a2, b2=b2, gamma=gamma, beta=beta, weights=tuple(weights),
-                  array_share=share, int1_offset_v=blocks["int1_offset_mv"] * 1e-3, gain1=blocks["ota1"],
+                  array_share=share, gain1=blocks["ota1"],
                   gain2=blocks["ota2"], cs1_f=mean(blocks["cs1p_dac"], blocks["cs1n_dac"]),
                   cd2_f=mean(blocks["cd2p"], blocks["cd2n"]), decoupling_f=blocks["decoupling"])
 
     if noise is not None:
-        values.update(int1_noise_v2=noise["int1_p1_v2"] + noise["int1_p2_v2"],
+        values.update(int1_offset_v=noise["int1_offset_mv"] * 1e-3,
+                      int1_noise_v2=noise["int1_p1_v2"] + noise["int1_p2_v2"],
                       int1_flicker_v2=noise["int1_flicker_v2"],
                       int2_noise_v2=noise["int2_p1_v2"] + noise["int2_p2_v2"])
     if comparators is not None:
@@ -170,10 +171,11 @@ def model_dc_word(settings, vin_fs):
     """The model's mean output word (loop units) at a DC input of vin_fs, and the CPU seconds it took.
 
     It carries the leak, capacitor ratios, array weights, reference kick and first-integrator offset of the
-    blocks at the settings' corner. Noise and the comparators are left out: the mean of a long record
-    averages the noise away, and the loop shapes the comparators' offsets.
+    blocks at the settings' corner. The noise deck runs for the offset alone. Noise and the comparators are
+    left out: the mean of a long record averages the noise away, and the loop shapes the comparators' offsets.
     """
-    figures, params, cpu = measure(settings, with_noise=False, with_comparators=False)
+    figures, params, cpu = measure(settings, with_comparators=False)
+    params = replace(params, int1_noise_v2=0.0, int1_flicker_v2=0.0, int2_noise_v2=0.0)
     return dc_output(params, vin_fs), cpu
 
 
