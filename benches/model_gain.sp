@@ -85,11 +85,12 @@ gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 * from the bench script), with the outputs where vt puts them. Without them every point costs seconds of gmin
 * stepping, because an operating point after reset does not start from the last one.
 .param temp_c=27
-* The stack nodes inside the second integrators' DAC-select gates float when cold and cost hundreds of iterations.
+* The stack nodes inside the DAC-select gates float and cost hundreds of iterations, when cold or in a
+* mismatch sample.
+.nodeset v(xsc.xan_net1)={vdd} v(xsc.xan_net2)=0 v(xsc.xap_net1)=0 v(xsc.xap_net2)=0
 .nodeset v(xsc2.xan.net2)=0 v(xsc2.xan.net4)={vdd} v(xsc2.xap.net2)=0 v(xsc2.xap.net4)=0
 .nodeset v(xsc2b.xan.net2)=0 v(xsc2b.xan.net4)={vdd} v(xsc2b.xap.net2)=0 v(xsc2b.xap.net4)=0
 .nodeset v(outp)={0.302+vt1/2} v(outn)={0.302-vt1/2} v(out2p)={0.294+vt2/2} v(out2n)={0.294-vt2/2}
-.nodeset v(gp)=0.25 v(gn)=0.25 v(gp2)=0.25 v(gn2)=0.25
 .nodeset v(xota.tp)=0.30 v(xota.tn)=0.30 v(xota2.tp)=0.295 v(xota2.tn)=0.295
 .nodeset v(vbn)={0.420-0.805*(vdd-1.2)+1.052e-3*(temp_c-27)} v(vbp)={0.608+1.271*(vdd-1.2)-0.465e-3*(temp_c-27)} v(xbias.ns)={0.098-0.178*(vdd-1.2)+0.805e-3*(temp_c-27)}
 .nodeset v(xota.tail)={0.668-0.059*(vdd-1.2)-0.676e-3*(temp_c-27)} v(xota.fp)={0.327-0.398*(vdd-1.2)+0.310e-3*(temp_c-27)} v(xota.fn)={0.327-0.398*(vdd-1.2)+0.310e-3*(temp_c-27)}

@@ -85,12 +85,19 @@ ecs2 cs2 0 vol='v(xint2.xsc.tsp) - v(xint2.xsc.bsp) + 0.8*(v(xint2.xsc.tsp) - v(
 
 * STARTING GUESS
 * Typical levels, which save the operating point its gmin stepping.
-.nodeset v(vbn)=0.42 v(vbp)={vdd-0.59} v(x1p)=0.30 v(x1n)=0.30 v(xint1.gp)=0.25 v(xint1.gn)=0.25
+.nodeset v(vbn)=0.42 v(vbp)={vdd-0.59} v(x1p)=0.30 v(x1n)=0.30
 .nodeset v(xint1.xota_ctrl)=0.32 v(xint1.xota_cmp)={vdd-0.607} v(xint1.xota_vcmr)=0.32 v(xint1.xota_vn2)=0.32
 .nodeset v(xint1.xota_xp)={vdd-0.49} v(xint1.xota_xn)={vdd-0.49} v(xint1.xota_zp)={vdd-0.49} v(xint1.xota_zn)={vdd-0.49}
 .nodeset v(xint1.xota_fp)=0.32 v(xint1.xota_fn)=0.32 v(xint1.xota_tail)=0.69 v(xint1.xota_vnc)=0.76
 .nodeset v(xint1.xota_vp2)={vdd-0.637} v(xint1.xota_nb)=0.33
-.nodeset v(x2p)=0.294 v(x2n)=0.294 v(xint2.gp)=0.25 v(xint2.gn)=0.25 v(xint2.xota.tail)=0.69
+* The stack nodes inside the DAC-select gates float, and their levels follow the phase.
+.nodeset v(xint1.xsc_xan_net1)={vdd} v(xint1.xsc_xan_net2)=0 v(xint1.xsc_xap_net1)={ph1*vdd}
+.nodeset v(xint1.xsc_xap_net2)={ph1*(vdd-0.17)} v(xint2.xsc.xan.net2)=0 v(xint2.xsc.xan.net4)={vdd}
+.nodeset v(xint2.xsc.xap.net2)={ph1*(vdd-0.17)} v(xint2.xsc.xap.net4)={ph1*vdd}
+* The quantizer's latch can rest in either state, and from a balanced guess a mismatch sample takes hundreds of
+* iterations to find one.
+.nodeset v(qp)=0 v(qn)={vdd} v(xq.xnandq.net1)=0 v(xq.xnandqb.net1)={vdd-0.16}
+.nodeset v(x2p)=0.294 v(x2n)=0.294 v(xint2.xota.tail)=0.69
 .nodeset v(xint2.xota.fp)=0.334 v(xint2.xota.fn)=0.334 v(xint2.xota.xp)={vdd-0.484} v(xint2.xota.xn)={vdd-0.484}
 .nodeset v(xint2.xota.zp)={vdd-0.484} v(xint2.xota.zn)={vdd-0.484} v(xint2.xota.vnc)=0.76
 .nodeset v(xint2.xota.vp2)={vdd-0.637} v(xint2.xota.vn2)=0.271 v(xint2.xota.nb)=0.329 v(xint2.xota.ctrl)=0.269

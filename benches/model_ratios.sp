@@ -71,7 +71,7 @@ vdec dec 0 dc 0.40 ac 0
 .nodeset v(xr3.xb1h.net1)={vdd} v(xr3.xb1l.net1)={vdd} v(xr3.xb2h.net1)={vdd} v(xr3.xb2l.net1)={vdd} v(xr3.xb3h.net1)={vdd}
 .nodeset v(xr3.xb3l.net1)={vdd} v(xr3.xb4h.net1)={vdd} v(xr3.xb4l.net1)={vdd} v(xr3.xb5h.net1)={vdd} v(xr3.xb5l.net1)={vdd}
 .nodeset v(xr3.xgh.net2)=0 v(xr3.xgh.net4)={vdd} v(xr3.xgl.net2)=0.08 v(xr3.xgl.net4)={vdd} v(xr3.xs0.net2)=0.07
-.nodeset v(xr3.xs0.net3)=0 v(xr3.xt0.net1)=0.07 v(xr3c.xnandq.net1)=0.46 v(xr3c.xnandqb.net1)=0.46
+.nodeset v(xr3.xs0.net3)=0 v(xr3.xt0.net1)=0.07 v(xr3c.xnandq.net1)=0 v(xr3c.xnandqb.net1)={vdd-0.16} v(r3q)=0 v(r3qb)={vdd}
 
 .control
 set noaskquit

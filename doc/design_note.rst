@@ -502,6 +502,201 @@ The same seeds give the same devices at every corner, and both comparators' offs
 falls when hot, dominates over the input pair's. The quantizer_offset and sarcomp_offset rows fail at ff, 1.32 V,
 125 C, and int1_offset fails by one sample at ss, 1.08 V, -40 C.
 
+Behavioural model
+-----------------
+
+``ravix/model.py`` runs the loop of the architecture cycle by cycle with each part as the blocks were built,
+and the words go through the F1 and F2 recombination of ``ravix/recombine.py``. In loop units (a 1-bit level is
++-0.5, full scale 0.5, one unit 2 VR of differential voltage):
+
+- x1[n+1] = p1 x1[n] + g1 (a1_in (u[n] + o1 + e1[n]) - a1 k[n] v1[n])
+- x2[n+1] = p2 x2[n] + g2 (a2 (x1[n] + e2[n]) - b2 k[n] v1[n])
+- v1[n] = +0.5 when x2[n] is above the quantizer's offset, else -0.5
+- in cycle 0 of each frame the SAR converts r = beta x2 - gamma v1 against the array's own weights, with the
+  comparator's offset and noise on each decision
+
+The poles p and charge gains g follow each OTA's DC gain at its present output, as in the loop model of the
+gain curve. e1 and e2 are the sampled noise of the two integrators, white with the per-sample power of the
+folded-noise method, plus the first OTA's flicker noise as a 1/f sequence with its in-band power. k is the
+DAC level that the references leave when p2 ends: the DAC capacitors pull the decoupled reference by their
+charge, which depends on the sampled input, and it recovers through the bench's 100 ohm.
+
+The model bench (``scripts/model.py``) runs four decks through the netlists of its corner and sample, then the
+model. It writes no cache and reads no other bench's results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How
+   * - Gain curves of both OTAs
+     - ``model_gain.sp``
+     - open-loop DC gain at five differential outputs (OTA1 to 0.38 V, OTA2 to 0.45 V), loop broken at the gates
+       as in the OTA benches
+   * - First-integrator offset (int1_offset_pct_fs)
+     - ``model_noise.sp``
+     - x1 of the drawn integrator in the integration phase, where a DC feedback holds it at the offset
+   * - a1, a1_in, a2, b2
+     - ``model_ratios.sp``
+     - 1 MHz current through each capacitor as the switches connect it, in the sampling and the integration phase
+   * - gamma, beta, array weights, array share of the top plate
+     - ``model_ratios.sp``
+     - current into the held top plates from each code bit's group, the gamma group and x2, comparator attached
+   * - Reference decoupling
+     - ``model_ratios.sp``
+     - the modulator level's refp decoupling alone
+   * - Sampled noise of both integrators
+     - ``model_noise.sp``
+     - .noise in each phase as in ``int1_noise`` and ``int2_noise`` (estimate)
+   * - Quantizer and SAR comparator offsets
+     - ``model_comparators.sp``
+     - bisection over +-40 mV, as in the former ``offsets`` bench
+   * - SAR comparator noise
+     - none
+     - 0.6 mV rms at the comparator, an estimate: ngspice gives no noise of a regenerating latch
+
+The noise lines are estimates from .noise, not simulated noise. Every other parameter is a measured figure
+of the block at the corner and sample, so a mis-wired capacitor moves it. The decks hold the switches static,
+so charge injection and incomplete settling are not in the model, and distortion of the switches and
+references is not either.
+
+The bench prints sndr_db at -6 dBFS (mean error power over tones 41, 67 and 101 of 4096 words), peak_sndr_db over
+-12 to -2 dBFS (one tone each), the in-band line of each error source (V^2, differential, at the input) and the
+three offsets. The noise lines of both integrators are the folded estimates. The other lines are what the full
+model loses against the full model without that source, for one tone. The loop does not repeat its pattern
+when any parameter moves, so those lines and the SNDR itself move by about 0.1e-9 V^2 (0.3 dB) from run to
+run, even with the offsets of a nominal run at a few nanovolts.
+
+Results
+~~~~~~~
+
+Hand runs of the model bench on the tree of this change (``signoff sim -j 1 --samples 0 signoff/ravix.toml model
+--corner CORNER``; first integrator extracted, the other blocks schematic). The SNDR is at -6 dBFS, the CPU time
+is that of the whole bench run (block decks and model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR
+     - Peak SNDR
+     - OTA1, OTA2 gain at the swing ends
+     - First integrator, second integrator (in band)
+     - CPU
+   * - tt
+     - 68.6 dB
+     - 71.6 dB at -3 dBFS
+     - 63.6 dB, 54.6 dB
+     - 0.81e-9 V^2, 0.12e-9 V^2
+     - 28.5 s
+   * - ss, 1.08 V, -40 C
+     - 69.6 dB
+     - 72.0 dB at -4 dBFS
+     - 71.8 dB, 63.8 dB
+     - 0.58e-9 V^2, 0.08e-9 V^2
+     - 42.8 s
+   * - ff, 1.32 V, 125 C
+     - 67.5 dB
+     - 69.6 dB at -3 dBFS
+     - 49.1 dB, 41.8 dB
+     - 1.16e-9 V^2, 0.17e-9 V^2
+     - 27.6 s
+
+The sndr row (66 dB) holds at every corner, and our 69 dB target misses at tt and at ff, 1.32 V, 125 C by
+the first integrator's noise, as the noise budget foresaw. The stretch row peak_sndr (72 dB) misses at tt and ff.
+The ss run took 42.8 s of the 48 s (0.8 core-minute) that a run may take, 15.6 s of it in the gain deck, whose
+operating point after each reset starts from the nodesets. The nodesets of the ratio deck's logic gates were added
+after these runs, and took that deck at ss from 10.4 s to 3.8 s by hand.
+
+Twenty mismatch samples at each corner (``signoff sim -j 1 --samples 20 signoff/ravix.toml model --corner
+CORNER``) gave the worst SNDR below. The same seeds give the same devices as in the offsets runs above, and the
+three offsets came out as that table has them, but for the first integrator's at ss, 1.08 V, -40 C, which is now
+measured on the extraction of the drawn integrator (+0.38 %FS at most, as in the CI run of commit ba4aa2a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst SNDR of 20
+     - Best
+     - int1_offset_pct_fs
+   * - tt
+     - 68.6 dB (sample 5)
+     - 69.1 dB
+     - -0.23 to +0.36 %FS
+   * - ss, 1.08 V, -40 C
+     - 69.2 dB (sample 11)
+     - 69.9 dB
+     - -0.27 to +0.38 %FS
+   * - ff, 1.32 V, 125 C
+     - 67.3 dB (sample 7)
+     - 67.9 dB
+     - -0.18 to +0.33 %FS
+
+In these runs some samples took up to 70 s of CPU time, because the latches of the quantizer and the SAR
+comparator, which rest balanced in the nominal sample, and the floating stack nodes of the DAC-select gates sent
+the operating points into hundreds of iterations or gmin stepping. Nodesets on those nodes were added after the
+runs. CPU_TEXT
+
+A first cut took the first integrator's offset from the OTA1 leaf of the gain deck. At the same seeds that
+instance gave -0.66 %FS at ff, 1.32 V, 125 C and -0.73 %FS at ss, 1.08 V, -40 C, in sample 20 both times, and
+the rest within +-0.33 %FS. The row names the drawn integrator, which the bench now measures. With a sigma of
+0.15 to 0.22 %FS, a sample beyond 0.5 %FS in twenty is not rare, so the row holds for this draw of devices
+without margin.
+
+Run ideal at 8 bits with the published coefficients (``python3 scripts/model.py --ideal``, the
+``model_ideal`` bench), the model peaks at 87.6 dB SNR at -2 dBFS over -10 to -2 dBFS, one tone each.
+
+DC output
+~~~~~~~~~
+
+``ravix.blocks.model_dc_word`` runs the gain, ratio and noise decks at the converter's corner (the noise deck
+for the offset alone, since the mean of a long record averages noise away, and no comparator deck, since the
+loop shapes the comparators' offsets) and returns the model's mean word over words 3 to 64 at the converter's DC
+input. The converter bench prints model_agreement_pct_fs, its distance from the mean of the transistor words 3
+to 12. No converter run has printed it yet. Called alone at tt with the netlists of a model bench run, it took
+21.0 to 22.5 s of ngspice CPU time for each of -0.5, 0 and +0.5 FS.
+
+Mean DC output of the model in % of FS against the input, from the block runs above (``dc_output`` at the
+parameters of each run's gain and ratio decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -0.5 FS
+     - 0
+     - +0.5 FS
+   * - tt
+     - +0.113
+     - -0.003
+     - -0.117
+   * - ss, 1.08 V, -40 C
+     - +0.104
+     - 0.000
+     - -0.098
+   * - ff, 1.32 V, 125 C
+     - +0.136
+     - -0.003
+     - -0.139
+
+The CI run of commit ba4aa2a gave the transistor converter 0.098 %FS at tt and 0.27 %FS at ff, both at -0.5 FS.
+
+The model's DC error is mostly a gain error of the first integrator: its input path (the input to vicm
+through Cs1 in p1) reads 0.22% less capacitance than its DAC path (refp to the summing node in p2) on the
+extraction, so the loop's DC gain is about 0.998. The leak adds about 0.02 %FS at -0.5 FS, and the reference
+kick less than 0.01 %FS. The first landing's 0.88 %FS at ff (design failures, DC error at ff) is not
+explained by any of these.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The planted fault ``tests/faults/gamma_eight.patch`` makes ``scripts/make_cdac.py`` write the gamma group with
+8 units a side in place of 16, and the fault entry regenerates the array (``make cdac``) before it judges the
+sndr row. On a patched copy of the tree, the model bench at tt measured gamma = 0.125 and gave 50.9 dB SNDR
+(the ratios line 1.0e-7 V^2), against 68.6 dB without the patch. ``signoff run --only faults`` was not run.
+
 Simulation time
 ---------------
 

@@ -7,10 +7,10 @@ import numpy as np
 
 from ravix.bench import ROOT, BenchError, build_deck, check_log, float_setting, read_measures, run_ngspice
 from ravix.loop import GainCurve
-from ravix.recombine import FULL_SCALE
 from ravix.model import Parameters, dc_output
-from ravix.noise import SAMPLED_LOW_HZ, flicker_density, flicker_in_band_v2, integrate_density, read_raw_point, \
-    read_spectrum
+from ravix.noise import (SAMPLED_LOW_HZ, flicker_density, flicker_in_band_v2, integrate_density, read_raw_point,
+                         read_spectrum)
+from ravix.recombine import FULL_SCALE
 
 GAIN = ROOT / "benches" / "model_gain.sp"
 RATIOS = ROOT / "benches" / "model_ratios.sp"

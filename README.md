@@ -53,11 +53,15 @@ worst corner and level are named; the crossing corners are in `signoff/crossings
 | Miller capacitors at a quarter (planted fault) | must fail `int1_pm` | caught, 11.8 to 17.8 deg | every corner | extracted |
 | Drawn core: DRC, LVS, settling on its extraction, wrong-plate fault (`signoff/int1.toml`) | 0 errors, match, 0.1 %, caught | 0, match, 0.038 %, caught by LVS | ss, 1.08 V, -40 C | extracted |
 | Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.7 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic, first integrator extracted |
-| SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR, SAR logic bench, reset and routed slack | see the specification | not built | | model, RTL, routed netlist |
+| SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR | see the specification | not in a CI run yet | | model |
+| SAR logic bench, reset and routed slack | see the specification | not built | | RTL, routed netlist |
 
-The model, the SAR logic bench and flow, the datasheet and the resize of the first integrator that the noise
-budget asks for are not built yet, and stand with every missed row in `signoff/pending`. The budget itself, the
-crossings and the offsets are in `doc/design_note.rst` and `doc/crossings.rst`, the layout in `doc/layout.rst`.
+The model of errors and noise was built after that run. Its bench (`model`) simulates the blocks at each corner
+and mismatch sample and prints the SNDR rows and the three offset rows, which the `offsets` bench printed before;
+its hand runs are in `doc/design_note.rst` (Behavioural model). The SAR logic bench and flow, the datasheet and
+the resize of the first integrator that the noise budget asks for are not built yet, and stand with every
+missed row in `signoff/pending`. The budget itself, the crossings and the offsets are in `doc/design_note.rst`
+and `doc/crossings.rst`, the layout in `doc/layout.rst`.
 
 ## CI time
 
