@@ -565,8 +565,9 @@ The bench prints sndr_db at -6 dBFS (mean error power over tones 41, 67 and 101 
 -12 to -2 dBFS (one tone each), the in-band line of each error source (V^2, differential, at the input) and the
 three offsets. The noise lines of both integrators are the folded estimates. The other lines are what the full
 model loses against the full model without that source, for one tone. The loop does not repeat its pattern
-when any parameter moves, so those lines and the SNDR itself move by about 0.1e-9 V^2 (0.3 dB) from run to
-run, even with the offsets of a nominal run at a few nanovolts.
+when any parameter moves, so those lines move by up to about 0.3e-9 V^2 and the SNDR by about 0.3 dB from run
+to run, even with the offsets of a nominal run at a few nanovolts. Only a line well above that spread (a
+mis-wired array, a collapsed gain) says anything.
 
 Results
 ~~~~~~~
@@ -604,15 +605,16 @@ is that of the whole bench run (block decks and model).
      - 27.6 s
 
 The sndr row (66 dB) holds at every corner, and our 69 dB target misses at tt and at ff, 1.32 V, 125 C by
-the first integrator's noise, as the noise budget foresaw. The stretch row peak_sndr (72 dB) misses at tt and ff.
+the first integrator's noise, as the noise budget foresaw. The stretch row peak_sndr (72 dB) misses at ff, and
+at tt and ss it lands within 0.4 dB either side of 72 dB from run to run.
 The ss run took 42.8 s of the 48 s (0.8 core-minute) that a run may take, 15.6 s of it in the gain deck, whose
 operating point after each reset starts from the nodesets. The nodesets of the ratio deck's logic gates were added
 after these runs, and took that deck at ss from 10.4 s to 3.8 s by hand.
 
 Twenty mismatch samples at each corner (``signoff sim -j 1 --samples 20 signoff/ravix.toml model --corner
-CORNER``) gave the worst SNDR below. The same seeds give the same devices as in the offsets runs above, and the
-three offsets came out as that table has them, but for the first integrator's at ss, 1.08 V, -40 C, which is now
-measured on the extraction of the drawn integrator (+0.38 %FS at most, as in the CI run of commit ba4aa2a).
+CORNER``) gave the worst SNDR below. The same seeds give the same devices as in the offsets runs above. The
+comparators' offsets came out exactly as that table has them. The first integrator's differ, because the
+integrator is now the extraction of the redrawn core, and the table below has them.
 
 .. list-table::
    :header-rows: 1
@@ -637,7 +639,9 @@ measured on the extraction of the drawn integrator (+0.38 %FS at most, as in the
 In these runs some samples took up to 70 s of CPU time, because the latches of the quantizer and the SAR
 comparator, which rest balanced in the nominal sample, and the floating stack nodes of the DAC-select gates sent
 the operating points into hundreds of iterations or gmin stepping. Nodesets on those nodes were added after the
-runs. CPU_TEXT
+runs. With them, the 21 runs at ss, 1.08 V, -40 C (nominal and 20 samples, ``signoff sim -j 2``)
+took 19.8 to 40.9 s of CPU time each, 31.3 s on average, and gave the same SNDR within 0.1 dB and the same
+offsets. The runs at tt and at ff, 1.32 V, 125 C were not repeated after that change.
 
 A first cut took the first integrator's offset from the OTA1 leaf of the gain deck. At the same seeds that
 instance gave -0.66 %FS at ff, 1.32 V, 125 C and -0.73 %FS at ss, 1.08 V, -40 C, in sample 20 both times, and
@@ -695,7 +699,9 @@ Planted fault
 The planted fault ``tests/faults/gamma_eight.patch`` makes ``scripts/make_cdac.py`` write the gamma group with
 8 units a side in place of 16, and the fault entry regenerates the array (``make cdac``) before it judges the
 sndr row. On a patched copy of the tree, the model bench at tt measured gamma = 0.125 and gave 50.9 dB SNDR
-(the ratios line 1.0e-7 V^2), against 68.6 dB without the patch. ``signoff run --only faults`` was not run.
+(the ratios line 1.0e-7 V^2), against 68.6 dB without the patch. In ``signoff run signoff/ravix.toml --only
+faults`` the patched copy gave 50.5 to 51.5 dB at the three corners. That run was stopped before its verdict,
+because its run of the rows without the faults went on to the converter bench.
 
 Simulation time
 ---------------
