@@ -52,7 +52,7 @@ rfn fn xint1.gn 1k
 * SC CMFB REFRESH
 * As in the OTA bench, the refresh capacitors' averaged charge (2*fs*Cr per volt) stands in for the
 * switches, which held static would leave the control node without a DC level.
-gsc 0 xint1.xota_ctrl cur='2*20e6*100f*(v(xint1.xota_vcmr) + (v(x1p)+v(x1n))/2 - v(vocm) - v(xint1.xota_ctrl))'
+gsc 0 xint1.xota_ctrl cur='2*20e6*250f*(v(xint1.xota_vcmr) + (v(x1p)+v(x1n))/2 - v(vocm) - v(xint1.xota_ctrl))'
 
 * STARTING GUESS
 * Typical levels, which save the operating point some 700 iterations of gmin stepping.
