@@ -33,8 +33,8 @@ XM8 outn vn2 vss vss sg13_lv_nmos w=500u l=2u ng=20 as=150p ad=150p ps=1000.6u p
 * MILLER COMPENSATION
 XRZP xp zp vss rppd w=2.5u l=5u   ; zero near the loop crossover, worth about 10 deg, at the scaled 1/gm
 XRZN xn zn vss rppd w=2.5u l=5u
-XCCP zp outp cap_cmim w=46.55u l=46.55u   ; 3.25 pF, the noise floor, for GBW 96 MHz at ss
-XCCN zn outn cap_cmim w=46.55u l=46.55u
+XCCP zp outp cap_cmim w=48.3u l=48.3u   ; 3.5 pF, 2.7 times the first cut, so the extracted step rings down by 20 ns at ss
+XCCN zn outn cap_cmim w=48.3u l=48.3u
 
 * LOCAL BIAS
 XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; 50 uA, five fingers of the bias cell's 4 um
