@@ -47,6 +47,11 @@ XMNR vcmr vcmr vss vss sg13_lv_nmos w=100u l=2u ng=4 as=30p ad=30p ps=200.6u pd=
 XMNP2 vp2 vbn vss vss sg13_lv_nmos w=10u l=1u ng=5 as=3p ad=3p ps=20.6u pd=20.6u   ; 50 uA, five fingers of the bias cell's 2 um
 XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=30u l=2u ng=2 as=9p ad=9p ps=60.6u pd=60.6u
 
+* Decoupling of the shared bias lines at their taps. Without it the kick of OTA1's switching through the
+* gates of its 15 vbp and 5 vbn fingers moved OTA2's output common mode by 10 mV at tt.
+XCBP vbp vdd cap_cmim w=36.5u l=36.5u   ; 2 pF
+XCBN vbn vss cap_cmim w=36.5u l=36.5u   ; 2 pF
+
 * CMFB CONTROL
 XMNC cn ctrl vss vss sg13_lv_nmos w=100u l=2u ng=4 as=30p ad=30p ps=200.6u pd=200.6u   ; 50 uA near weak inversion for gm, long L keeps ctrl low
 XMNCC cmp vnc cn vss sg13_lv_nmos w=50u l=1u ng=2 as=15p ad=15p ps=100.6u pd=100.6u   ; holds MNC's drain near vcmr, as the replica's

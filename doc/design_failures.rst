@@ -186,3 +186,21 @@ sar_code_error was 4.52 LSB. The same deck with Gear at xtrtol = 7 gave codes 22
   with every capacitor; the comparators regenerate); a wrong quantizer decision would move x2 by a full
   reference step. Which node went wrong was not found.
 - Fix: the converter, the SAR ramp, power-up and recovery benches stay with Gear.
+
+Extracted settling of the resized first integrator
+--------------------------------------------------
+
+With Cs1, Ci1, Cc1 and OTA1 scaled by 2.5 for the noise budget (Cc1 = 3.25 pF), ``int1_step`` at ss, 1.08 V,
+-40 C gave 0.055% on the schematic, as the first cut did (0.058%), but 0.095% on the extraction, against the
+first cut's 0.038% there (``int1_drawn_step`` 0.094%).
+
+- Cause: the large step rings, and the figure at 20 ns depends on where the ringing crosses. On the extraction x1
+  overshoots by 14% at 10 ns and is still 0.86% high at 15 ns, where the schematic is at 12.7% and 0.04%. The
+  extracted deck by hand with every capacitor of the OTA's own nets removed still gave 0.9% at 15 ns, and with
+  every extracted capacitor of ``ravix_int1`` removed 0.4%, so the wiring of the larger array adds to the ringing
+  and the extracted devices (the switches in 10 um fingers among them) account for the rest. It was not traced
+  further.
+- Tried, on the same deck: the zero resistors 25% higher (rppd 2 um wide) left a slow tail, 0.21% at 20 ns, and
+  22% lower (3.2 um) rang more, 0.92%. Cc1 at 3.5 pF with the higher resistor gave 0.20%.
+- Fix: Cc1 = 3.5 pF (48.3 um squares) with the zero resistors as scaled (2.5 um by 5 um). The extraction gives
+  0.029% at ss, 1.08 V, -40 C (``int1_step``), and the larger Cc1 lowers OTA1's noise a little more.

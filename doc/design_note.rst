@@ -75,7 +75,8 @@ A 0.13 um switch loses its drive above 0.35 V (5.2 kohm um, then 9.1 at 0.40 V),
 6.5 kohm um at 0.45 V. We take L = 0.5 um for every switch and V_sw,max = 0.45 V, which agrees with
 1.08 V - Vth(0.5 um, VSB 0.45 V) - 0.15 V = 0.52 V with some margin for the resistance knee.
 
-With that limit VR stays at its largest value, 0.30 V, so Cs1 stays at 2.0 pF:
+With that limit VR stays at its largest value, 0.30 V, so Cs1 needs no more than the 2.0 pF of the first cut for
+the switches' sake. The noise budget later took it to 5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -130,24 +131,24 @@ it into a current, and a PMOS mirror (MPD into MSP and MSN) adds that current to
      - First OTA
      - Second OTA
    * - CMFB share of the fold current at tt
-     - 40 uA of 50 uA (mirror ratio 2)
+     - 100 uA of 120 uA (mirror ratio 2)
      - 20 uA of 25 uA (mirror ratio 1)
    * - Mirror devices
-     - 8 um and 16 um, L = 1 um
+     - 20 um and 40 um, L = 1 um
      - 4 um, L = 0.5 um
    * - Cs, Cr
-     - 100 fF, 100 fF
+     - 250 fF, 250 fF
      - 100 fF, 100 fF
    * - Refresh across the outputs
      - p1
      - p2, so nothing meets x2 while the quantizer decides
    * - Control device and replica
-     - MNC 40 um / 2 um with a cascode (MNCC, gate on vnc); MNR 40 um / 2 um at 20 uA
+     - MNC 100 um / 2 um with a cascode (MNCC, gate on vnc); MNR 100 um / 2 um at 50 uA
      - MNC 40 um / 2 um with a cascode; MNR 20 um / 2 um at 10 uA
 
 The CMFB must be able to turn the output stage off with the input pair cut off, because the summing nodes follow
 the outputs through Ci, and above about 0.6 V the pair is off and the p2 switches do not conduct. The design
-failures note the latch that this caused at 1.08 V and 125 C. The ctrl-side refresh switches are 0.4 um wide, and
+failures note the latch that this caused at 1.08 V and 125 C. The ctrl-side refresh switches are 1 um wide, and
 a dummy as wide as both takes their channel charge back, because that charge moves the output common mode by
 q/2Cs.
 
@@ -236,7 +237,8 @@ We hold the converter to 69 dB SNDR at -6 dBFS at the worst corner, 3 dB over th
 signal at 11.25e-3 V^2 (0.15 V differential amplitude), every error together must stay at or below 1.42e-9 V^2
 in band, and the thermal noise and distortion together at or below about 0.81e-9 V^2 next to the quantization
 noise of the 6-bit SAR. The lines below are in-band, differential and referred to the input, at the worst corner
-(ff, 1.32 V, 125 C) unless named otherwise, from the schematics of commit 531f0ca.
+(ff, 1.32 V, 125 C) unless named otherwise. The first integrator's line is from its resized extraction, the
+others from the schematics of commit 531f0ca, before the resize.
 
 .. list-table::
    :header-rows: 1
@@ -250,12 +252,12 @@ noise of the 6-bit SAR. The lines below are in-band, differential and referred t
      - ``python3 -m ravix.loop OTA1_LOG OTA2_LOG``, ideal rows, mean over six tones
      - model
    * - First integrator: kT/C, OTA1 and its flicker noise
-     - 1.25e-9 V^2 (69.6 dB); 0.88e-9 at tt, 0.63e-9 at ss, 1.08 V, -40 C
-     - ``signoff sim signoff/ravix.toml int1_noise --corner ff_1p32v_125c``
-     - schematic, estimate from .noise
+     - 0.46e-9 V^2 (73.9 dB); 0.32e-9 at tt (75.5 dB), 0.23e-9 at ss, 1.08 V, -40 C (77.0 dB)
+     - ``signoff sim signoff/ravix.toml int1_noise --corner ff_1p32v_125c``, and at tt and ss_1p08v_m40c
+     - extracted, estimate from .noise
    * - Second integrator: kT/C of Cs2 and Cd2, OTA2, OTA1's output in p1
      - 0.19e-9 V^2; 0.12e-9 at tt, 0.08e-9 at ss, 1.08 V, -40 C
-     - ``signoff sim signoff/ravix.toml int2_noise --corner ff_1p32v_125c``
+     - ``signoff sim signoff/ravix.toml int2_noise --corner ff_1p32v_125c``, not rerun since the resize
      - schematic, estimate from .noise
    * - Array and comparators
      - 0.02e-9 V^2
@@ -274,33 +276,109 @@ noise of the 6-bit SAR. The lines below are in-band, differential and referred t
      -
      -
    * - Thermal noise and distortion
-     - 1.50e-9 V^2, against 0.81e-9 V^2
+     - 0.73e-9 V^2, against 0.81e-9 V^2
      -
      -
    * - Total
-     - 2.05e-9 V^2, SNDR 67.4 dB
+     - 1.28e-9 V^2, SNDR 69.4 dB
      -
      -
 
-The total misses our 69 dB target by 1.6 dB and meets the specification's 66 dB by 1.4 dB, before any distortion of
-the switches and the references, which no run has estimated yet (the plan allowed 0.30e-9 V^2 for the output
-stage, the switches and the references, which would leave 66.8 dB). The first integrator alone is 2.4 times the
-0.51e-9 V^2 that the plan gave it, and the ``int1_noise_snr`` row (73.4 dB, that share) fails at every corner:
-71.1 dB at tt, 72.5 dB at ss, 1.08 V, -40 C and 69.6 dB at ff, 1.32 V, 125 C.
+The total meets our 69 dB target by 0.4 dB, before any distortion of the switches and the references, which no
+run has estimated yet. The ``int1_noise_snr`` row (73.4 dB, the first integrator's 0.51e-9 V^2 share) is met at
+the three corners on the extraction. The second integrator's line still carries OTA1's output noise from before
+the resize, which has since fallen. The leak and curve lines were run on the first cut's gain curves, whose gain
+is lower than the resized OTA's at every point that ``ota1_ac`` prints (48.5 against 51.9 dB at 380 mV at ff).
 
 The second integrator's line is found the same way by ``int2_noise``: the charge on the shared top plate of Cs2
 and Cd2, in volts of x1, in both phases, with the first integrator as its source and the quantizer as its load.
 Referred to the input it is shaped by (1 - z^-1)/a1, so pi^2/(3 OSR^3)/a1^2 of it lies in the band.
 
-Every line of the first integrator scales as 1/k when Cs1, Ci1 and OTA1's Miller capacitors, device widths and
-currents are all scaled by k, since a1 stays 0.4 and the OTA's bandwidth and phase margin stay where the settling
-row put them. Holding the thermal noise and distortion to 0.81e-9 V^2 needs k of at least 2.2. With k = 2.5
-(Cs1 = 5 pF, Ci1 = 12.5 pF, Cc1 = 3.3 pF, OTA1 at about 2.5 times its current) the first integrator drops to
-0.50e-9 V^2, the thermal noise and distortion to 0.75e-9 V^2 and the total to 1.30e-9 V^2 (69.4 dB).
-OTA1's 0.78 mW of the plan's power table then becomes about 1.95 mW, and the converter's 1.43 mW at tt about
-2.6 mW, inside the 3.5 mW of the specification. The input and reference switches and the reference decoupling
-grow by the same factor, because the DAC charge per cycle does. Switch and reference distortion of 0.30e-9 V^2,
-if a run finds that much, would take the resized total to 68.5 dB.
+Resize of the first integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's first integrator gave 1.25e-9 V^2 at ff (69.6 dB on the schematic, 69.9 dB on its extraction),
+2.4 times its share. Every line of it scales as 1/k when Cs1, Ci1, OTA1's Miller capacitors, device widths and
+currents are all scaled by k, since a1 stays 0.4 and the OTA's bandwidth and phase margin stay where the
+settling row put them. Holding the thermal noise and distortion to 0.81e-9 V^2 needed k of at least 2.2, and
+we took k = 2.5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - First cut
+     - Resized
+   * - Cs1, Ci1 (unit)
+     - 2 pF, 5 pF (0.5 pF)
+     - 5 pF, 12.5 pF (0.625 pF, so both counts are even)
+   * - Cc1, zero resistor
+     - 1.3 pF, rppd 1 um by 5 um
+     - 3.5 pF, rppd 2.5 um by 5 um
+   * - OTA1 tail, fold sinks, output sinks (design values)
+     - 160 uA, 130 uA, 190 uA
+     - 400 uA, 325 uA, 475 uA
+   * - CMFB fixed share, CMFB share, replica (design values)
+     - 10 uA, 40 uA, 20 uA
+     - 20 uA, 100 uA, 50 uA
+   * - CMFB sense and refresh caps, their switches
+     - 100 fF, 2 um and 0.4 um
+     - 250 fF, 5 um and 1 um
+   * - Input and DAC switches
+     - 12 to 24 um
+     - 30 to 60 um, each switch's RC kept
+   * - OTA1 transistors, extracted
+     - 208
+     - 201
+
+The local references of the tail and of the vn2 sinks take 2.5 times the bias cell's 10 uA as five fingers of
+its own width (4 um PMOS, 2 um NMOS) into a diode of two fingers, so each mirror keeps its reference's finger
+width, and the bias cell and OTA2 are unchanged. Devices that mirror nothing (the input pair, the output drivers,
+the cascodes, MNC and its replica) took fewer, wider fingers, so the extraction has 201 transistors instead of
+208. The balance of the fold node (fold sink against half the tail, the fixed share and twice the replica
+current) no longer comes out in whole fingers, so XMNB2 was trimmed for the output common mode. The attempts,
+each on ``ota1_ac`` or ``int1_step`` at one corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Run
+   * - All sizes scaled by 2.5, XMNB2 two fingers of 25 um
+     - 67.7 dB, 73.2 deg, CM margin 51.5 deg, output common mode 9.6 mV high at ff (7.7 mV at tt)
+     - ``ota1_ac --schematic`` at ff_1p32v_125c and tt
+   * - XMNB2 at 51 um
+     - 2.8 mV high at ff, 6.1 mV at ss, 1.08 V, -40 C
+     - ``ota1_ac --schematic`` at ff_1p32v_125c and ss_1p08v_m40c
+   * - XMNB2 at 51.5 um (kept)
+     - 0.5 mV high at tt, 4.3 mV at ss; 65.2 dB and 74.5 deg at ss
+     - ``ota1_ac --schematic`` at tt and ss_1p08v_m40c
+   * - Settling, schematic
+     - 0.055% at ss (first cut 0.058%)
+     - ``int1_step --schematic`` at ss_1p08v_m40c
+   * - Settling and noise, drawn core
+     - 0.095% at ss (first cut 0.038%); 73.8 dB at ff
+     - ``int1_step`` and ``int1_noise`` on the extraction
+   * - Zero resistors 25% higher, or 22% lower
+     - 0.21% or 0.92% at ss
+     - the extracted ``int1_step`` deck by hand
+   * - Cc1 at 3.5 pF (kept)
+     - 0.030% at ss by hand, 0.029% in ``int1_step``; 73.9 dB at ff
+     - ``int1_step`` and ``int1_noise`` on the extraction
+
+The design failures note the settling case. With Cc1 at 3.5 pF OTA1 and its bias take 2.5 times the first cut's
+current (``ota1_ac`` supply current 3.34 mA against 1.36 mA at ff, 1.32 V, 125 C, bench bias cell included).
+OTA1's 0.78 mW of the plan's power table becomes about 1.95 mW, and the converter's 1.44 mW at tt about 2.8 mW
+(an estimate from the block current, the converter was not rerun), inside the 3.5 mW of the specification.
+
+The DAC charge per cycle grows by the same factor. Behind the converter's 100 ohm, a kick of up to Cs1 x 0.3 V
+(1.5 pC, one side onto its reference) on 59 pF sags the reference by about 23 mV, where the first cut's sagged
+9 mV, and it recovers with about 6 ns, to about 0.5 mV (0.17% of VR) at the end of a 23 ns phase, where the first
+cut left about 0.2 mV. More decoupling would not help, because the part of the sag left at the end of the phase,
+q/C exp(-T/RC), grows with C as long as RC is shorter than the phase, and a longer RC is the averaging that DR-12
+rules out. The decoupling therefore stays at 59 pF, and the references' error belongs to the model's block run of
+the references.
 
 First-integrator noise
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -37,6 +37,8 @@ OTA1 = {
     "XMNCC": ("nmos", "1u", "50u", 2, "cmp vnc cn vss"),
     "XMPD": ("pmos", "1u", "20u", 2, "cmp cmp vdd vdd"),
     "XML": ("nmos", "20u", "0.15u", 1, "ctrl vnc vcmr vss"),
+    "XCBP": ("cmim", "36.5u", "36.5u", 1, "vbp vdd"),
+    "XCBN": ("cmim", "36.5u", "36.5u", 1, "vbn vss"),
     "XCSP": ("cmim", "12.91u", "12.91u", 1, "outp ctrl"),
     "XCSN": ("cmim", "12.91u", "12.91u", 1, "outn ctrl"),
     "XCRP": ("cmim", "12.91u", "12.91u", 1, "tp bp"),
@@ -415,8 +417,8 @@ def draw_ota(layout):
     block.mos_row(t, [("XMNC", 2), ("XMNR", 2), ("XMNR", 2), ("XMNC", 2)], "nmos", "vss")
     block.mos_row(t, [("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)] + [("XDC", 1)], "nmos", "vss")
 
-    # Miller and CMFB capacitors
-    block.cap_row([(n, t[n][1], *t[n][4].split()) for n in ("XCCP", "XCCN", "XCSP", "XCSN", "XCRP", "XCRN")])
+    # Miller, CMFB and bias decoupling capacitors
+    block.cap_row([(n, t[n][1], *t[n][4].split()) for n in ("XCCP", "XCCN", "XCSP", "XCSN", "XCRP", "XCRN", "XCBP", "XCBN")])
     block.trunks(-3.0, OTA1_PORTS.split(), OTA1_PROBES.split())
     check_fingers(block, OTA1)
     return block

@@ -55,9 +55,12 @@ worst corner and level are named; the crossing corners are in `signoff/crossings
 | Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.7 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic, first integrator extracted |
 | SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR, SAR logic bench, reset and routed slack | see the specification | not built | | model, RTL, routed netlist |
 
-The model, the SAR logic bench and flow, the datasheet and the resize of the first integrator that the noise
-budget asks for are not built yet, and stand with every missed row in `signoff/pending`. The budget itself, the
-crossings and the offsets are in `doc/design_note.rst` and `doc/crossings.rst`, the layout in `doc/layout.rst`.
+Since that run the first integrator has been resized for the noise budget (Cs1, Ci1 and OTA1 at 2.5 times,
+Cc1 at 3.5 pF). Its block rows were rerun on the new extraction and are in `doc/design_note.rst` (Noise and
+distortion budget); the table above still gives the first cut's, and the converter rows have not been rerun. The
+model, the SAR logic bench and flow and the datasheet are not built yet, and stand with every missed row in
+`signoff/pending`. The crossings and the offsets are in `doc/design_note.rst` and `doc/crossings.rst`, the layout
+in `doc/layout.rst`.
 
 ## CI time
 
