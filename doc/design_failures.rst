@@ -204,3 +204,18 @@ first cut's 0.038% there (``int1_drawn_step`` 0.094%).
   22% lower (3.2 um) rang more, 0.92%. Cc1 at 3.5 pF with the higher resistor gave 0.20%.
 - Fix: Cc1 = 3.5 pF (48.3 um squares) with the zero resistors as scaled (2.5 um by 5 um). The extraction gives
   0.029% at ss, 1.08 V, -40 C (``int1_step``), and the larger Cc1 lowers OTA1's noise a little more.
+
+Second OTA's common mode after the resize
+-----------------------------------------
+
+With the first integrator resized, ``cm_recovery`` on its extraction gave cm_error of 15.2 mV at tt, 11.8 mV at
+ss, 1.08 V, -40 C and 10.7 mV at ff, 1.32 V, 125 C, all of it on x2 at the end of p1, where the first cut had
+9.2 mV at worst. The first integrator's own common mode stayed within 9 mV.
+
+- Cause: the shared bias lines. The resized OTA1 taps vbp with 15 fingers and vbn with 5 (6 and 1 before), and
+  its switching kicks them through those gates. The tt deck by hand with a second bias cell for the second
+  integrator gave 5.0 mV on x2, and with separate references and levels for it 15.3 mV, so the coupling is in
+  vbn and vbp and not in the references.
+- Tried: a 50 kohm and 2 pF low-pass between each line and OTA1's taps gave 9.0 mV on x2.
+- Fix: 2 pF of MIM from vbp to vdd and from vbn to vss at OTA1's taps (XCBP, XCBN). The same hand run gave
+  4.9 mV on x2 and 3.6 mV on x1. The bias start-up bench carries the two capacitors as loads.
