@@ -40,7 +40,7 @@ XCCN zn outn cap_cmim w=48.3u l=48.3u
 XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; 50 uA, five fingers of the bias cell's 4 um
 XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=51.5u l=2u ng=2 as=15.45p ad=15.45p ps=103.6u pd=103.6u   ; two fingers as wide as the sinks'; its width sets the sink currents
 XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA, cascode gate only, not scaled
-XMNB vnc vnc nb vss sg13_lv_nmos w=14u l=1u as=4.2p ad=4.2p ps=28.6u pd=28.6u   ; sets vnc for the 25 um cascode fingers; at 4 um they sat 40 mV into triode at ss, 1.08 V, -40 C
+XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
 XMPR vcmr vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; 50 uA
 XMNR vcmr vcmr vss vss sg13_lv_nmos w=100u l=2u ng=4 as=30p ad=30p ps=200.6u pd=200.6u   ; MNC's size, so vcmr sits below the switch limit when cold

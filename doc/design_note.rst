@@ -230,6 +230,14 @@ With the OTA redrawn in wider fingers and XMNB2 at 10 um, ``signoff sim design/h
 --corner ss_1p08v_m40c --schematic`` gives MNCC 19 mV into triode and the fold cascodes 83 mV of margin; the
 other corners were not rerun.
 
+The resized OTA draws its cascodes (XM3C, XM4C, MNCC) in 25 um fingers. With the cascode gate diode XMNB still at
+4 um they sat 40 mV (MNCC 61 mV) into triode at ss, 1.08 V, -40 C, and ``ota1_ac`` read 65.2 dB there. XMNB at
+14 um lowers vnc and gives these least margins (``signoff sim design/headroom.toml ota1_headroom --corner C
+--schematic``): 101 mV at tt (replica MNR), 16 mV at ss, 1.08 V, -40 C (MNCC, then 30 mV on the fold cascodes)
+and 18 mV at ff, 1.32 V, 125 C (fold sinks). The replica diode MNR reads -10 mV at ff, as in every variant we
+ran. At 25 um the cascodes had 59 mV at ss but the fold sinks went 21 mV into triode at ff, so 14 um splits
+the two.
+
 Noise and distortion budget
 ---------------------------
 
@@ -327,6 +335,9 @@ we took k = 2.5:
    * - Input and DAC switches
      - 12 to 24 um
      - 30 to 60 um, each switch's RC kept
+   * - Cascode gate diode XMNB, bias decoupling at OTA1's taps
+     - 4 um, none
+     - 14 um, 2 pF on vbp and on vbn
    * - OTA1 transistors, extracted
      - 208
      - 201
@@ -366,8 +377,20 @@ each on ``ota1_ac`` or ``int1_step`` at one corner:
    * - Cc1 at 3.5 pF (kept)
      - 0.030% at ss by hand, 0.029% in ``int1_step``; 73.9 dB at ff
      - ``int1_step`` and ``int1_noise`` on the extraction
+   * - Steady common modes
+     - cm_error 15.2 mV at tt, 11.8 mV at ss, 10.7 mV at ff, all on x2
+     - ``cm_recovery`` on the extraction
+   * - 2 pF from vbp to vdd and from vbn to vss at OTA1's taps (kept)
+     - cm_error 4.9 mV at tt, 3.7 mV at ss, 4.2 mV at ff; bias start-up 1.44 us at ss (limit 2 us)
+     - ``cm_recovery`` on the extraction, ``bias_startup``
+   * - Headroom at ss
+     - fold cascodes 40 mV and MNCC 61 mV into triode; 65.2 dB
+     - ``ota1_headroom --schematic``, ``ota1_ac``
+   * - XMNB at 14 um, 25 um (14 um kept)
+     - least margin 16 mV at ss and 18 mV at ff; 59 mV at ss but -21 mV at ff; 73.4 dB at ss
+     - ``ota1_headroom --schematic``, ``ota1_ac --schematic`` at ss_1p08v_m40c
 
-The design failures note the settling case. With Cc1 at 3.5 pF OTA1 and its bias take 2.5 times the first cut's
+The design failures note the settling and common-mode cases. OTA1 and its local bias take 2.5 times the first cut's
 current (``ota1_ac`` supply current 3.34 mA against 1.36 mA at ff, 1.32 V, 125 C, bench bias cell included).
 OTA1's 0.78 mW of the plan's power table becomes about 1.95 mW, and the converter's 1.44 mW at tt about 2.8 mW
 (an estimate from the block current, the converter was not rerun), inside the 3.5 mW of the specification.

@@ -60,7 +60,7 @@ The OTA rows, from the pins up:
    * - CMFB switches
      - XML, XS1 to XS8, XDC
    * - capacitors
-     - XCCP, XCCN, XCSP, XCSN, XCRP, XCRN
+     - XCCP, XCCN, XCSP, XCSN, XCRP, XCRN, XCBP, XCBN
 
 ``ravix_sc1`` holds the unit capacitor array at the bottom, its ten switches in one row above it and the two
 ``sg13g2_and2_2`` gates at the top. The switches are drawn in fingers of 10 um, where the schematic gives one.

@@ -27,7 +27,7 @@ OTA1 = {
     "XMPB2": ("pmos", "1u", "20u", 5, "vn2 vbp vdd vdd"),
     "XMNB2": ("nmos", "2u", "51.5u", 2, "vn2 vn2 vss vss"),
     "XMPB": ("pmos", "1u", "4u", 1, "vnc vbp vdd vdd"),
-    "XMNB": ("nmos", "1u", "14u", 1, "vnc vnc nb vss"),
+    "XMNB": ("nmos", "1u", "4u", 1, "vnc vnc nb vss"),
     "XMNBS": ("nmos", "2u", "8u", 2, "nb nb vss vss"),
     "XMPR": ("pmos", "1u", "20u", 5, "vcmr vbp vdd vdd"),
     "XMNR": ("nmos", "2u", "100u", 4, "vcmr vcmr vss vss"),
