@@ -203,7 +203,8 @@ first cut's 0.038% there (``int1_drawn_step`` 0.094%).
 - Tried, on the same deck: the zero resistors 25% higher (rppd 2 um wide) left a slow tail, 0.21% at 20 ns, and
   22% lower (3.2 um) rang more, 0.92%. Cc1 at 3.5 pF with the higher resistor gave 0.20%.
 - Fix: Cc1 = 3.5 pF (48.3 um squares) with the zero resistors as scaled (2.5 um by 5 um). The extraction gives
-  0.029% at ss, 1.08 V, -40 C (``int1_step``), and the larger Cc1 lowers OTA1's noise a little more.
+  0.029% at ss, 1.08 V, -40 C (``int1_step``), and 0.005% once the bias decoupling of the next entry was in. The
+  larger Cc1 lowers OTA1's noise a little more (73.9 against 73.8 dB at ff).
 
 Second OTA's common mode after the resize
 -----------------------------------------
@@ -218,4 +219,21 @@ ss, 1.08 V, -40 C and 10.7 mV at ff, 1.32 V, 125 C, all of it on x2 at the end o
   vbn and vbp and not in the references.
 - Tried: a 50 kohm and 2 pF low-pass between each line and OTA1's taps gave 9.0 mV on x2.
 - Fix: 2 pF of MIM from vbp to vdd and from vbn to vss at OTA1's taps (XCBP, XCBN). The same hand run gave
-  4.9 mV on x2 and 3.6 mV on x1. The bias start-up bench carries the two capacitors as loads.
+  4.9 mV on x2 and 3.6 mV on x1, and ``cm_recovery`` on the extraction gives 4.9, 3.7 and 4.2 mV at tt, ss and
+  ff. The bias start-up bench carries the two capacitors as loads, and the start-up at ss, 1.08 V, -40 C takes
+  1.44 us, against 0.67 us without them and the 2 us row.
+
+Cascode headroom at ss after the resize
+---------------------------------------
+
+The resized OTA draws its fold cascodes and MNCC in 25 um fingers (5 um before). At ss, 1.08 V, -40 C the fold
+cascodes sit 40 mV and MNCC 61 mV into triode (``ota1_headroom`` on the schematic), where the first cut had 83 mV
+and -19 mV, and ``ota1_ac`` gives 65.2 dB there against 72.5 dB before.
+
+- Tried: the cascode gate diode XMNB at 14 um in place of 4 um, which lowers vnc. Every device was then saturated
+  at ss (16 mV least) and the gain was 73.4 dB, with the fold sinks at 18 mV at ff, 1.32 V, 125 C. But
+  ``cm_recovery`` put the first OTA's steady common mode 12.0 mV off at ff, against 2.5 mV with XMNB at 4 um.
+  The likely cause is MNC's drain, which MNCC then holds lower than the replica's, but no run checked it.
+- Open: XMNB stays at 4 um, and the ss gain keeps 5 dB over the 60 dB row. Narrower cascode fingers (four of
+  12.5 um) left the cascodes 23 mV into triode at ss. A cascode bias that tracks the 25 um fingers without moving
+  MNC's drain, for example a separate gate for MNCC, was not tried.

@@ -166,17 +166,17 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - x1 at p1 end, p2 end
      - x2 at p1 end, p2 end
    * - tt
-     - 150 ns
-     - -1.5 mV, -4.6 mV
-     - -6.8 mV, -4.8 mV
+     - 200 ns
+     - -0.3 mV, -0.8 mV
+     - -4.9 mV, -4.7 mV
    * - ss, 1.08 V, -40 C
-     - 250 ns
-     - 7.1 mV, 3.5 mV
-     - -4.9 mV, -1.0 mV
+     - 150 ns
+     - 3.7 mV, -0.5 mV
+     - -2.4 mV, -1.1 mV
    * - ff, 1.32 V, 125 C
      - 250 ns
-     - -9.5 mV, -13.8 mV
-     - 1.9 mV, -4.7 mV
+     - -2.3 mV, -0.4 mV
+     - 1.8 mV, -4.2 mV
    * - ff, 1.08 V, 125 C (schematic)
      - 250 ns
      - 3.1 mV, 6.9 mV
@@ -186,17 +186,18 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - -9.2 mV, -13.7 mV
      - -6.2 mV, -15.4 mV
 
-Every start returns within 250 ns, five cycles. The steady common modes are within 10 mV at tt and ss, but not at
-ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
-second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C. What is left is the
+The three locked corners are from the resized first integrator's extraction, the two crossings from the first
+cut's schematic. Every start returns within 250 ns, five cycles. The steady common modes are within 5 mV at the
+locked corners since the first OTA's taps decouple vbp and vbn (design failures, Second OTA's common mode after the
+resize). Before the resize the first OTA's was 13.8 mV low on its extraction at ff, 1.32 V, 125 C, and the
+second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C on the first cut. What is left is the
 supply and temperature dependence of the fold currents against the replica, which the CMFB turns into a ctrl
 offset, and the part of the refresh switches' charge that the dummy does not take back. The second OTA's dummy
 at the full width of its switches gave -16.8 mV at tt, at half width 16.5 mV at ff, 1.08 V, 125 C, so no dummy
 size meets 10 mV at every corner with this control stage.
 
-The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The first
-OTA's are 51.3 to 52.4 degrees at tt, ss and ff on the schematic and 46.6 to 50.4 degrees on its extraction
-(layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
+The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The resized
+first OTA's are 50.4 to 51.5 degrees at tt, ss and ff on its extraction (layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
 over tt, ss, ff and ff at 1.08 V, 125 C in its three states, the worst in the refresh phase at ss.
 
 Device headroom
@@ -230,13 +231,11 @@ With the OTA redrawn in wider fingers and XMNB2 at 10 um, ``signoff sim design/h
 --corner ss_1p08v_m40c --schematic`` gives MNCC 19 mV into triode and the fold cascodes 83 mV of margin; the
 other corners were not rerun.
 
-The resized OTA draws its cascodes (XM3C, XM4C, MNCC) in 25 um fingers. With the cascode gate diode XMNB still at
-4 um they sat 40 mV (MNCC 61 mV) into triode at ss, 1.08 V, -40 C, and ``ota1_ac`` read 65.2 dB there. XMNB at
-14 um lowers vnc and gives these least margins (``signoff sim design/headroom.toml ota1_headroom --corner C
---schematic``): 101 mV at tt (replica MNR), 16 mV at ss, 1.08 V, -40 C (MNCC, then 30 mV on the fold cascodes)
-and 18 mV at ff, 1.32 V, 125 C (fold sinks). The replica diode MNR reads -10 mV at ff, as in every variant we
-ran. At 25 um the cascodes had 59 mV at ss but the fold sinks went 21 mV into triode at ff, so 14 um splits
-the two.
+The resized OTA draws its cascodes (XM3C, XM4C, MNCC) in 25 um fingers, and the cascode gate diode XMNB stays at
+4 um. The same run gives these least margins: 101 mV at tt (replica MNR), and at ss, 1.08 V, -40 C the fold
+cascodes 40 mV and MNCC 61 mV into triode, which costs gain there (65.2 dB in ``ota1_ac``, the lowest of the
+three corners). XMNB at 14 um kept every device saturated at ss (16 mV least, 73.4 dB), but moved the first
+OTA's steady common mode to 12 mV at ff, 1.32 V, 125 C (design failures), so it was not kept.
 
 Noise and distortion budget
 ---------------------------
@@ -335,9 +334,9 @@ we took k = 2.5:
    * - Input and DAC switches
      - 12 to 24 um
      - 30 to 60 um, each switch's RC kept
-   * - Cascode gate diode XMNB, bias decoupling at OTA1's taps
-     - 4 um, none
-     - 14 um, 2 pF on vbp and on vbn
+   * - Bias decoupling at OTA1's taps
+     - none
+     - 2 pF on vbp and on vbn
    * - OTA1 transistors, extracted
      - 208
      - 201
@@ -386,14 +385,82 @@ each on ``ota1_ac`` or ``int1_step`` at one corner:
    * - Headroom at ss
      - fold cascodes 40 mV and MNCC 61 mV into triode; 65.2 dB
      - ``ota1_headroom --schematic``, ``ota1_ac``
-   * - XMNB at 14 um, 25 um (14 um kept)
-     - least margin 16 mV at ss and 18 mV at ff; 59 mV at ss but -21 mV at ff; 73.4 dB at ss
+   * - XMNB at 14 um, or 25 um
+     - least margin 16 mV at ss and 18 mV at ff, 73.4 dB at ss; or 59 mV at ss but -21 mV at ff
      - ``ota1_headroom --schematic``, ``ota1_ac --schematic`` at ss_1p08v_m40c
+   * - XMNB at 14 um, steady common modes
+     - cm_error 12.0 mV at ff on x1 (5.9 mV at tt, 3.6 mV at ss), so XMNB went back to 4 um
+     - ``cm_recovery`` on the extraction
 
-The design failures note the settling and common-mode cases. OTA1 and its local bias take 2.5 times the first cut's
-current (``ota1_ac`` supply current 3.34 mA against 1.36 mA at ff, 1.32 V, 125 C, bench bias cell included).
-OTA1's 0.78 mW of the plan's power table becomes about 1.95 mW, and the converter's 1.44 mW at tt about 2.8 mW
-(an estimate from the block current, the converter was not rerun), inside the 3.5 mW of the specification.
+The resized integrator's rows, each run once with ``signoff sim`` (``signoff/ravix.toml`` unless named), the
+first integrator on its extraction except at the crossings, where the configuration takes its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 125 C
+     - Bench
+   * - ``ota1_dc_gain`` (60 dB)
+     - 71.8 dB
+     - 65.2 dB
+     - 68.3 dB
+     - ``ota1_ac``
+   * - ``int1_pm`` (55 deg)
+     - 74.1 deg
+     - 75.6 deg
+     - 73.0 deg
+     - ``ota1_ac``
+   * - ``ota1_cm_pm`` (45 deg)
+     - 51.0 deg
+     - 50.8 deg
+     - 50.4 deg
+     - ``ota1_ac``
+   * - ``ota1_swing_gain`` (45 dB)
+     - 63.8 dB
+     - 64.4 dB
+     - 51.9 dB
+     - ``ota1_ac``
+   * - ``int1_settling`` (0.1%)
+     - 0.0020%
+     - 0.0054%
+     - @STEPFF@
+     - ``int1_step``
+   * - ``int1_noise_snr`` (73.4 dB)
+     - 75.5 dB
+     - 77.0 dB
+     - 73.9 dB
+     - ``int1_noise``
+   * - ``cm_recovery`` (400 ns), ``cm_error`` (10 mV)
+     - 200 ns, 4.9 mV
+     - 150 ns, 3.7 mV
+     - 250 ns, 4.2 mV
+     - ``cm_recovery``
+   * - ``switch_ron`` (1)
+     - 0.46
+     - 0.61
+     - 0.52
+     - ``switches``
+   * - ``int1_offset`` (0.5 %FS, 20 seeds)
+     - 0.41 %FS
+     - not run
+     - not run
+     - ``offsets``
+   * - ``bias_startup`` (2 us)
+     -
+     - 1.44 us
+     -
+     - ``bias_startup``
+
+At the crossings (``signoff/crossings.toml``, schematic) ``int1_step`` gives 0.047% at ss, 1.08 V, 125 C and
+0.0046% at ff, 1.08 V, 125 C (``int1_settling_hot_low``, 0.1%), and ``cm_recovery`` @XCMR@.
+
+The design failures note the settling, common-mode and headroom cases. OTA1 and its local bias take 2.5 times
+the first cut's current: ``ota1_ac`` draws 1.91 mA against 0.78 mA at tt on the schematic (bench bias cell
+included), 1.36 mW more at 1.2 V. The converter's 1.44 mW at tt becomes about 2.8 mW, inside the 3.5 mW of the
+specification. That is an estimate from the block current, since the converter was not rerun.
 
 The DAC charge per cycle grows by the same factor. Behind the converter's 100 ohm, a kick of up to Cs1 x 0.3 V
 (1.5 pC, one side onto its reference) on 59 pF sags the reference by about 23 mV, where the first cut's sagged
@@ -434,8 +501,11 @@ cell's rppd, and a hand run of one rppd (1 um by 5 um) on 2 pF at tt gave 2.06e-
 
 At ff, 1.32 V, 125 C the sampling phase gives 6.0e-9 V^2 (2kT/Cs1 with the bcs capacitors) and the integration
 phase 28.0e-9 V^2, most of it OTA1's input pair, fold sinks and CMFB share devices over a closed-loop bandwidth
-of about 100 MHz. The plan's line assumed that OTA1 adds at most half of kT/C; it adds 4.7 times as much. Each run
-costs about 0.1 core-minute.
+of about 100 MHz. The plan's line assumed that OTA1 adds at most half of kT/C; it adds 4.7 times as much. The
+resized integrator's extraction gives 2.3e-9 V^2 in the sampling phase, 9.6e-9 V^2 in the integration phase and
+0.08e-9 V^2 of flicker noise there. Each run costs about 0.1 to 0.4 core-minute. The bench's charge probe names
+the nets of the flat extraction (``xint1.xsc_tsp``), so it runs on the extraction only: with ``--schematic``
+ngspice makes those names new floating nodes and the operating point fails.
 
 Distortion and leak from the gain curve
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -225,16 +225,16 @@ assembly above (``signoff sim signoff/ravix.toml ota1_ac --corner C``):
      - CM phase margin, p2 / p1 (deg)
    * - tt
      - 71.8
-     - 74.3
-     - 51.5 / 50.6
+     - 74.1
+     - 51.5 / 51.0
    * - ss_1p08v_m40c
      - 65.2
-     - 75.8
-     - 51.6 / 50.9
+     - 75.6
+     - 51.5 / 50.8
    * - ff_1p32v_125c
      - 68.3
-     - 73.2
-     - 51.3 / 49.9
+     - 73.0
+     - 51.2 / 50.4
 
 With the Miller capacitors typed at a quarter of their value in the schematic and the layout script together
 (planted fault ``miller_quarter``), the redrawn extraction gives @MILLER@.
