@@ -341,6 +341,10 @@ we took k = 2.5:
      - 208
      - 201
 
+The benches' stand-ins for the refresh (``gsc``) and the Cs1 charge sharing (``gsg``) scale with the caps. Note
+that the one in ``ota1_ac`` stands for 125 fF of refresh capacitance where the cell has 250 fF, half as before the
+resize, and the CMFB margin with the full value was not run.
+
 The local references of the tail and of the vn2 sinks take 2.5 times the bias cell's 10 uA as five fingers of
 its own width (4 um PMOS, 2 um NMOS) into a diode of two fingers, so each mirror keeps its reference's finger
 width, and the bias cell and OTA2 are unchanged. Devices that mirror nothing (the input pair, the output drivers,
@@ -426,7 +430,7 @@ first integrator on its extraction except at the crossings, where the configurat
    * - ``int1_settling`` (0.1%)
      - 0.0020%
      - 0.0054%
-     - @STEPFF@
+     - 0.0087%
      - ``int1_step``
    * - ``int1_noise_snr`` (73.4 dB)
      - 75.5 dB
@@ -455,7 +459,9 @@ first integrator on its extraction except at the crossings, where the configurat
      - ``bias_startup``
 
 At the crossings (``signoff/crossings.toml``, schematic) ``int1_step`` gives 0.047% at ss, 1.08 V, 125 C and
-0.0046% at ff, 1.08 V, 125 C (``int1_settling_hot_low``, 0.1%), and ``cm_recovery`` @XCMR@.
+0.0046% at ff, 1.08 V, 125 C (``int1_settling_hot_low``, 0.1%), and ``cm_recovery`` returns within 200 and 250 ns but leaves the steady common modes
+13.6 mV (x1) and 12.3 mV (x2) off at ss, 1.08 V, 125 C and 16.0 mV and 17.3 mV at ff, 1.08 V, 125 C
+(``cm_error_hot_low``, 10 mV, still missed; the first cut gave 15.0 and 16.7 mV on x1).
 
 The design failures note the settling, common-mode and headroom cases. OTA1 and its local bias take 2.5 times
 the first cut's current: ``ota1_ac`` draws 1.91 mA against 0.78 mA at tt on the schematic (bench bias cell

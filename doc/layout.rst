@@ -162,23 +162,23 @@ row on the extracted integrator alone, the settling step of ``benches/int1_drawn
    * - DRC (kit's KLayout deck, density and antenna rules not run)
      - 0 errors
    * - LVS
-     - 123 devices and 18 ports match
+     - 125 devices and 18 ports match
    * - Area
-     - 294 um x 971 um (2.85e5 um2), the OTA 192 um x 481 um and the switched-capacitor cell 264 um x 470 um
+     - 294 um x 978 um (2.87e5 um2), the OTA 270 um x 489 um and the switched-capacitor cell 264 um x 470 um
    * - Extracted transistors of ``ravix_ota1``
      - 201 (208 before the resize)
    * - Settling error 20 ns into p2, extracted, tt / ss_1p08v_m40c / ff_1p32v_125c
-     - @SETTLE@
+     - 0.0019 / 0.0056 / 0.0089 %
    * - Planted fault ``cap_wrong_plate`` (one Ci1 unit with its plates exchanged)
      - caught by LVS
    * - Time of the whole run
-     - @TIME@
+     - 332 s, 524 s of CPU (``-j 2``, with other runs sharing the machine)
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
 The extraction of ``ravix_int1`` (capacitance only) gives these totals, coupling to every other net included, from
-the netlist that ``int1_step`` simulates. The last column is what the assembly adds to the extractions of the two
+the extraction that ``signoff run signoff/int1.toml`` writes. The last column is what the assembly adds to the extractions of the two
 leaves, which is what a bench that places the leaves apart must add.
 
 .. list-table::
@@ -189,20 +189,20 @@ leaves, which is what a bench that places the leaves apart must add.
      - of which to vss (fF)
      - added by the assembly (fF)
    * - gp
-     - 393
-     - 185
+     - 403
+     - 190
      - 5
    * - gn
-     - 428
-     - 221
+     - 438
+     - 225
      - 7
    * - outp
-     - 598
-     - 336
+     - 646
+     - 355
      - 4
    * - outn
-     - 602
-     - 353
+     - 655
+     - 381
      - 9
 
 The assembly adds what it added before the resize, so the wiring loads of ``ota1_ac`` (5, 7, 4.4 and 9.4 fF) stay.
@@ -237,4 +237,5 @@ assembly above (``signoff sim signoff/ravix.toml ota1_ac --corner C``):
      - 51.2 / 50.4
 
 With the Miller capacitors typed at a quarter of their value in the schematic and the layout script together
-(planted fault ``miller_quarter``), the redrawn extraction gives @MILLER@.
+(planted fault ``miller_quarter``), the redrawn extraction gives a loop phase margin of 12.7 degrees
+at ff, 1.32 V, 125 C (``ota1_ac`` by hand on a patched copy, one corner; the common-mode margin falls to 3.0 degrees).
