@@ -7,7 +7,7 @@ XAN seln v1b p2d vdd vss sg13g2_and2_2
 * SAMPLING CAPACITORS
 * Unit of 0.625 pF, 8 per Cs1 and 20 per Ci1, every unit its own instance so that the layout can place
 * the p and n units in a common-centroid array with dummies around it. The 0.5 pF unit of the first
-* cut would give odd counts at 12.5 pF, which no point-symmetric array holds.
+* cut would give 25 units to each Ci1 half, and two odd counts cannot both be point-symmetric in one array.
 XCSP1 tsp bsp cap_cmim w=20.41u l=20.41u
 XCSP2 tsp bsp cap_cmim w=20.41u l=20.41u
 XCSP3 tsp bsp cap_cmim w=20.41u l=20.41u
