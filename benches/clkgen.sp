@@ -11,10 +11,11 @@ rclk clks clk 100
 xdut vdd 0 clk p1 p1d p2 p2d qclk ravix_clkgen
 
 * LOAD
-* switch gates and wiring, upper end of the estimate on every output
-xl1 p1 0 cparasitic c=0.5p
-xl1d p1d 0 cparasitic c=0.5p
-xl2 p2 0 cparasitic c=0.5p
+* Switch gates at about 14 fF/um2 of gate area on each phase, with the first integrator's switches at their
+* resized widths, plus 80 fF of wiring and some margin
+xl1 p1 0 cparasitic c=0.8p
+xl1d p1d 0 cparasitic c=0.85p
+xl2 p2 0 cparasitic c=1.3p
 xl2d p2d 0 cparasitic c=0.5p
 xlq qclk 0 cparasitic c=0.5p
 
