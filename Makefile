@@ -5,7 +5,7 @@ CONFIG := signoff/ravix.toml
 BENCHES := switches ota1_ac ota2_ac int1_step bias_startup residue powerup clkgen quantizer sarcomp sar_ramp \
            sar_logic sar_flow
 
-.PHONY: all build test converter signoff $(BENCHES) clean
+.PHONY: all build test converter signoff results plots $(BENCHES) clean
 
 all: build
 
@@ -31,3 +31,12 @@ cdac:
 
 clean:
 	rm -rf build
+
+# Results tables of the README and the datasheet from the last signoff run of every configuration
+RUN ?= the last signoff run in build/signoff
+results:
+	python3 scripts/results.py --run "$(RUN)"
+
+# The datasheet's model curves (SNDR against level at three corners, spectrum at tt)
+plots: build
+	python3 scripts/plots.py build/plots

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ from ravix.blocks import measure  # noqa: E402
 
 LEVELS_DBFS = (-12.0, -9.0, -6.0, -5.0, -4.0, -3.0, -2.0)
 IDEAL_LEVELS_DBFS = (-10.0, -8.0, -6.0, -5.0, -4.5, -4.0, -3.5, -3.0, -2.0)
+CURVE_LEVELS_DBFS = (-60.0, -50.0, -40.0, -30.0, -20.0, -15.0, -12.0, -9.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0)
 
 
 def cpu_seconds():
@@ -59,6 +61,20 @@ def main_blocks():
     result["ngspice_cpu_seconds"] = ngspice_cpu
     result["cpu_seconds"] = cpu_seconds()
     print(format_figures(result))
+
+    # The datasheet's curves, only when asked for (make plots), so that sign-off runs don't pay for them
+    curves = os.environ.get("RAVIX_MODEL_CURVES")
+    if curves:
+        write_curves(Path(curves), params)
+
+
+def write_curves(path, params):
+    lines = ["# sndr against level: level_dbfs sndr_db"]
+    lines += [f"{level:g} {sndr:.3f}" for level, sndr in model.sndr_curve(params, CURVE_LEVELS_DBFS)]
+    frequency, power = model.output_spectrum(params, -6.0)
+    lines.append("# spectrum at -6 dBFS: frequency_hz power_dbfs")
+    lines += [f"{f:.1f} {p:.2f}" for f, p in zip(frequency, power)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main_ideal():

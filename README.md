@@ -16,50 +16,72 @@ The design targets 66 dB SNDR at -6 dBFS from 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Figures from a whole `.ci/run` on a clean clone of commit ba4aa2a on 2026-12-21 (the three configurations in
-`signoff/`). The commit after it adds a comment block to `cells/ravix_ota1.spice`, moves the Miller fault patch's
-hunk to the shifted line, redraws `doc/img/ravix_int1.png` and rewrites this README; it changes no device. The
-first integrator is drawn: its rows are judged on the extraction of `ravix_int1` (capacitance only), and every
-deck that places it runs on that extraction. The other blocks are schematics with estimated wire loads. The
-worst corner and level are named; the crossing corners are in `signoff/crossings.toml`.
+The table lists every row of the three configurations in `signoff/` with its worst figure over the corners,
+levels and mismatch samples that the row runs. It is generated from the `values.csv` files that `signoff run`
+leaves, by `scripts/results.py` (`make results`), which names the run. The first integrator is drawn, and every
+deck that places it runs on its extraction (capacitance only); the other blocks are schematics with estimated
+wire loads. `doc/datasheet.rst` has the same figures corner by corner, the offsets and the model's curves.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| DC error, converter, typical (`dc_error_tt`) | at most 1 %FS | 0.098 %FS | tt, -0.5 FS | schematic, first integrator extracted |
-| DC error, converter, every corner (`dc_error`) | at most 1 %FS | 0.27 %FS | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
-| DC error, stretch | at most 0.5 %FS | 0.27 %FS | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
-| Total power during conversion (`total_power`) | at most 3.5 mW | 1.44 mW | tt | schematic, first integrator extracted |
-| SAR code against its residue (`sar_code_error`) | at most 2 LSB | 0.65 LSB | ff, 1.32 V, 125 C, -0.5 FS | schematic, first integrator extracted |
-| First OTA DC gain (`ota1_dc_gain`) | at least 60 dB | 65.7 dB | ff, 1.32 V, 125 C | extracted |
-| First-integrator loop phase margin (`int1_pm`) | at least 55 deg | 70.2 deg | ff, 1.32 V, 125 C | extracted |
-| First-integrator settling at 20 ns (`int1_settling`) | at most 0.1 % | 0.038 % | ss, 1.08 V, -40 C | extracted |
-| First OTA CMFB phase margin (`ota1_cm_pm`) | at least 45 deg | 48.1 deg | ff, 1.32 V, 125 C | extracted |
-| First OTA gain over the -3 dBFS swing (`ota1_swing_gain`) | at least 45 dB | 49.1 dB | ff, 1.32 V, 125 C | extracted |
-| Second-integrator loop phase margin (`int2_pm`) | at least 55 deg | 65.9 deg | ss, 1.08 V, -40 C | schematic |
-| Second OTA CMFB phase margin (`ota2_cm_pm`) | at least 45 deg | 51.8 deg | ss, 1.08 V, -40 C | schematic |
-| Second OTA gain over 0.45 V of output (`ota2_swing_gain`) | at least 38 dB | 41.8 dB | ff, 1.32 V, 125 C | schematic |
-| Common-mode recovery from either rail (`cm_recovery`) | at most 400 ns | 250 ns | ss, 1.08 V, -40 C | schematic, first integrator extracted |
-| Steady output common mode (`cm_error`) | at most 10 mV | 9.2 mV | tt (x2) | schematic, first integrator extracted |
-| Output common modes after a supply ramp (`powerup_cm`) | at most 20 mV | 8.4 mV | ss, 1.08 V, -40 C | schematic, first integrator extracted |
-| Bias start-up after a 1 us ramp (`bias_startup`) | at most 2 us | 0.67 us | ss | schematic |
-| Switch on-resistance against budget (`switch_ron`) | at most 1 | 0.61 | ss, 1.08 V, -40 C (every corner) | schematic |
-| Residue sampled by the array (`residue_error`) | at most 0.5 LSB | 0.24 LSB | ss, 1.08 V, -40 C | schematic |
-| Array connection after qclk (`array_connect_delay`) | at least 5 ns | 8.3 ns | ff, 1.32 V, 125 C | schematic |
-| Quantizer input kick at the strobe (`quantizer_kick`) | at most 1 mV | 5.6 mV (missed) | ss, 1.08 V, -40 C | schematic |
-| SAR ramp error beyond quantization (`sar_ramp_error`) | at most 0.3 LSB | 0 LSB | every corner | schematic |
-| Clock non-overlap, quantizer and SAR comparator decision | 1 ns, 5 ns, 10 ns | 1.40 ns, 1.65 ns, 2.78 ns | worst corner each | schematic |
-| First-integrator noise, -6 dBFS (`int1_noise_snr`) | at least 73.4 dB | 69.9 dB (missed) | ff, 1.32 V, 125 C | extracted, estimate from .noise |
-| Offsets over 20 seeds (`int1_offset`, `quantizer_offset`, `sarcomp_offset`) | 0.5 %FS, 18 mV, 9 mV | 0.38 %FS, 25.2 mV (missed), 13.3 mV (missed) | ss; ff; ff | extracted (integrator), schematic |
-| Miller capacitors at a quarter (planted fault) | must fail `int1_pm` | caught, 11.8 to 17.8 deg | every corner | extracted |
-| Drawn core: DRC, LVS, settling on its extraction, wrong-plate fault (`signoff/int1.toml`) | 0 errors, match, 0.1 %, caught | 0, match, 0.038 %, caught by LVS | ss, 1.08 V, -40 C | extracted |
-| Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.7 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic, first integrator extracted |
-| SAR logic bench, reset test, routed slack and violations (`sar_bench`, `sar_reset`, `sar_setup_slack`, `sar_hold_slack`, `sar_route_violations`) | 0, 0, at least 0 ns, at least 0 ns, 0 | 0, 0, 8.12 ns, 0.206 ns, 0 (`signoff sim` runs, not yet in a CI run) | slow for setup, fast for hold | RTL, routed netlist |
-| Bit counter one cycle late (planted fault) | must fail `sar_bench` | caught, 3430 failures (`signoff sim` on a patched copy) | tt | RTL |
-| SNDR, mismatch SNDR, peak SNDR, ideal 8-bit SNR | see the specification | not built | | model |
+<!-- BEGIN RESULTS -->
 
-The model, the datasheet and the resize of the first integrator that the noise budget asks for are not built
-yet, and stand with every missed row in `signoff/pending`. The budget itself, the
-crossings and the offsets are in `doc/design_note.rst` and `doc/crossings.rst`, the layout in `doc/layout.rst`.
+Generated by `scripts/results.py` from the values of the CI run of commit ba4aa2a (before the first integrator's resize, the model, the SAR logic bench and the clock generator's MOS delay capacitors).
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| `dc_error_tt` | at most 1 | 0.0977 | %FS | tt vin_fs=-0.5 | met | schematic, first integrator extracted |
+| `dc_error` | at most 1 | 0.273 | %FS | ff_1p32v_125c vin_fs=-0.5 | met | schematic, first integrator extracted |
+| `dc_error_stretch` | at most 0.5 | 0.273 | %FS | ff_1p32v_125c vin_fs=-0.5 | met (stretch) | schematic, first integrator extracted |
+| `total_power` | at most 3.5 | 1.44 | mW | tt vin_fs=0.0 | met | schematic, first integrator extracted |
+| `model_agreement` | at most 0.5 | not measured | %FS |  | not measured | schematic, first integrator extracted |
+| `ota1_dc_gain` | at least 60 | 65.7 | dB | ff_1p32v_125c | met | schematic, first integrator extracted |
+| `int1_pm` | at least 55 | 70.2 | deg | ff_1p32v_125c | met | schematic, first integrator extracted |
+| `int1_settling` | at most 0.1 | 0.0385 | % | ss_1p08v_m40c | met | schematic, first integrator extracted |
+| `ota1_cm_pm` | at least 45 | 48.1 | deg | ff_1p32v_125c | met | schematic, first integrator extracted |
+| `int2_pm` | at least 55 | 65.9 | deg | ss_1p08v_m40c | met | schematic |
+| `ota2_cm_pm` | at least 45 | 51.8 | deg | ss_1p08v_m40c | met | schematic |
+| `bias_startup` | at most 2 | 0.672 | us | ss_1p08v_m40c temp=-40 vdd=1.08 | met | schematic |
+| `sndr` | at least 66 | not measured | dB |  | not measured | model |
+| `sndr_mismatch` | at least 63 | not measured | dB |  | not measured | model |
+| `peak_sndr` | at least 72 | not measured | dB |  | not measured (stretch) | model |
+| `model_ideal_peak_snr` | 86 to 92 | not measured | dB |  | not measured | model |
+| `sar_bench` | at most 0 | not measured | count |  | not measured | RTL |
+| `sar_reset` | at most 0 | not measured | count |  | not measured | RTL |
+| `sar_setup_slack` | at least 0 | not measured | ns |  | not measured | routed netlist |
+| `sar_hold_slack` | at least 0 | not measured | ns |  | not measured | routed netlist |
+| `sar_route_violations` | at most 0 | not measured | count |  | not measured | routed netlist |
+| `switch_ron` | at most 1 | 0.613 |  | ss_1p08v_m40c | met | schematic |
+| `sar_code_error` | at most 2 | 0.649 | LSB | ff_1p32v_125c vin_fs=-0.5 | met | schematic, first integrator extracted |
+| `residue_error` | at most 0.5 | 0.235 | LSB | ss_1p08v_m40c | met | schematic |
+| `quantizer_kick` | at most 1 | 5.59 | mV | ss_1p08v_m40c | missed | schematic |
+| `array_connect_delay` | at least 5 | 8.3 | ns | ff_1p32v_125c | met | schematic |
+| `ota1_swing_gain` | at least 45 | 49.1 | dB | ff_1p32v_125c | met | schematic, first integrator extracted |
+| `ota2_swing_gain` | at least 38 | 41.8 | dB | ff_1p32v_125c | met | schematic |
+| `cm_recovery` | at most 400 | 250.0 | ns | ss_1p08v_m40c rail=1 | met | schematic, first integrator extracted |
+| `cm_error` | at most 10 | 9.22 | mV | tt rail=1 | met | schematic, first integrator extracted |
+| `powerup_cm` | at most 20 | 8.43 | mV | ss_1p08v_m40c | met | schematic, first integrator extracted |
+| `sar_ramp_error` | at most 0.3 | 0 | LSB | tt | met | schematic |
+| `clock_nonoverlap` | at least 1 | 1.4 | ns | ff_1p32v_125c | met | schematic |
+| `quantizer_decision` | at most 5 | 1.65 | ns | ss_1p08v_m40c | met | schematic |
+| `sarcomp_decision` | at most 10 | 2.78 | ns | ss_1p08v_m40c | met | schematic |
+| `int1_noise_snr` | at least 73.4 | 69.9 | dB | ff_1p32v_125c | missed | schematic, first integrator extracted |
+| `int1_offset` | -0.5 to 0.5 | 0.379 | %FS | ss_1p08v_m40c sample 14 | met | model |
+| `quantizer_offset` | -18 to 18 | -25.2 | mV | ff_1p32v_125c sample 17 | missed | model |
+| `sarcomp_offset` | -9 to 9 | 13.3 | mV | ff_1p32v_125c sample 16 | missed | model |
+| `crossings: int1_settling_hot_low` | at most 0.1 | 0.028 | % | ss_1p08v_125c | met | schematic |
+| `crossings: int2_pm_hot_low` | at least 55 | 72.8 | deg | ss_1p08v_125c | met | schematic |
+| `crossings: ota2_cm_pm_crossings` | at least 45 | 48.6 | deg | ss_bcs_1p08v_m40c | met | schematic |
+| `crossings: cm_recovery_hot_low` | at most 400 | 250.0 | ns | ff_1p08v_125c rail=0 | met | schematic |
+| `crossings: cm_error_hot_low` | at most 10 | 16.7 | mV | ff_1p08v_125c rail=1 | missed | schematic |
+| `int1: int1_drawn_settling` | at most 0.1 | 0.0384 | % | ss_1p08v_m40c | met | extracted |
+
+<!-- END RESULTS -->
+
+Rows that miss, and parts not built, are listed with their reasons in `signoff/pending`. The planted faults are a
+quarter-size Miller capacitor (must fail `int1_pm`), a MIM capacitor with its plates swapped in the layout (must
+fail LVS), the gamma array wired with 8 units (must fail `sndr`) and the SAR bit counter starting one cycle late
+(must fail `sar_bench`). The budgets, crossings and simulation-time measurements are in `doc/design_note.rst` and
+`doc/crossings.rst`, the layout in `doc/layout.rst`, and each failure met while designing in
+`doc/design_failures.rst`.
 
 ## CI time
 
@@ -96,6 +118,8 @@ Sign-off is `signoff run signoff/ravix.toml`, with `signoff/int1.toml` for the d
 extraction) and `signoff/crossings.toml` for the crossings of the corners. The `signoff` command is a tool the
 project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, `signoff/pending`.
+
+The results tables of this file and the datasheet: `make results` after a `signoff run` of every configuration.
 
 Longer runs outside CI: `make crossings` (each block's shortest bench at the crossings), `make headroom` (device
 headroom on the schematic), `make converter-levels` (the converter at more DC levels) and `make layout-png`.
