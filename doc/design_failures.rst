@@ -204,7 +204,10 @@ deck without it in every MIM capacitor, and a second deck that had stopped at 0.
   the MIMs), 1.07 ns p1d lag and 9.6 ns qclk, and at ss, 1.08 V, -40 C and ff, 1.32 V, 125 C gaps of 1.85 and
   1.57 ns. The tt, 0 FS deck then got through 1.235 us at xtrtol 35 and at xtrtol 140.
 - Stops remain: the same deck at xtrtol 70 with a 0.5 ns bound stopped at 0.179 us, on the p1 delay, and at
-  xtrtol 140 with a 1 ns bound at 0.887 us, on the qclk delay. The bench keeps its fallback settings.
+  xtrtol 140 with a 1 ns bound at 0.887 us, on the qclk delay. A whole run at tt, +0.5 FS on the first cut's
+  integrator stopped at xtrtol 140 (3.438 us), at xtrtol 140 with a 0.2 ns bound (0.888 us) and at xtrtol 35
+  (4.688 us), each 12.6 to 12.8 ns after a clock rise, where qclk falls and the quantizer resets. The MOS
+  capacitors therefore did not remove the stops, and the bench keeps its fallback settings.
 
 Extracted settling of the resized first integrator
 --------------------------------------------------
