@@ -3,11 +3,21 @@
 * CLOCK
 Xclkb clkb clk vdd vss sg13g2_inv_4   ; drives the tail and four reset gates
 
+* PREAMPLIFIER
+* Static, so x2 sees constant gate charge during the strobe and only the pair's Cgd couples the latch's kick back.
+* Its gain divides the latch's offset. The tail is a resistor because the cell has no bias input, so the current
+* rises when hot, where the latch's offset is largest. op follows inp.
+XRT s vdd vss rppd w=0.5u l=40u   ; about 20 kohm, 18 uA at tt, 11 uA at ss and 28 uA at ff
+XMA op inn s vdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 4 um2 for offset, weak inversion
+XMB on inp s vdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XRLP op vss vss rppd w=0.5u l=80u   ; about 40 kohm for a gain of 4.3 to 4.7, outputs at 0.24 to 0.52 V
+XRLN on vss vss rppd w=0.5u l=80u
+
 * STRONGARM
-* PMOS inputs, because x2 sits at 0.30 V. Every node resets to vss while clk is low.
-XMT tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; fast evaluation, 1.6 ns at ss and 1 mV
-XM1 dp inp tail vdd sg13_lv_pmos w=6u l=0.2u as=1.8p ad=1.8p ps=12.6u pd=12.6u   ; offset is shaped by the loop, so short L for speed
-XM2 dn inn tail vdd sg13_lv_pmos w=6u l=0.2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* PMOS inputs on the preamplifier's low output level. Every node resets to vss while clk is low.
+XMT tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; sized for the 2 um pair, 1.8 ns at ss and 1 mV
+XM1 dp op tail vdd sg13_lv_pmos w=2u l=0.2u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; small, because its kick lands on the preamplifier
+XM2 dn on tail vdd sg13_lv_pmos w=2u l=0.2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XM3 outa outb dp vdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u   ; minimum L for regeneration speed
 XM4 outb outa dn vdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XM5 outa outb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

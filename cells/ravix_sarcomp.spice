@@ -4,9 +4,12 @@
 Xclkb clkb clk vdd vss sg13g2_inv_4   ; drives the tail and four reset gates
 
 * STRONGARM
-* PMOS inputs for the 0.25 V top plates. The input pair is long and wide for offset, and the latch
-* devices are longer than minimum because their mismatch is divided only by the pair's gain.
-XMT tail clkb vdd vdd sg13_lv_pmos w=4u l=0.3u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; low current keeps the pair near weak inversion
+* PMOS inputs for the 0.25 V top plates. The latch's mismatch is divided by the gain that the pair builds up
+* on dp and dn before the latch devices turn on, which is gm/I times their threshold. A weak tail keeps the pair
+* in weak inversion for the whole integration, where gm/I is highest, and trades decision time for offset.
+* No preamplifier is placed here, because a static pair's gate capacitance changes with the top plates'
+* differential voltage and bends the array's gain over the range.
+XMT tail clkb vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; weak tail for offset, 5.1 ns at ss and 1 mV
 XM1 dp inp tail vdd sg13_lv_pmos w=24u l=0.5u as=7.2p ad=7.2p ps=48.6u pd=48.6u   ; 12 um2 per side for offset
 XM2 dn inn tail vdd sg13_lv_pmos w=24u l=0.5u as=7.2p ad=7.2p ps=48.6u pd=48.6u
 XM3 outa outb dp vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; long L for latch offset, speed is not critical
