@@ -126,6 +126,37 @@ Refresh onto x2 during the quantizer strobe
 - Fix: the second OTA refreshes in p2 and charges its refresh caps in p1, so nothing of the CMFB connects to x2
   during the strobe. The ctrl dummy switches at p1 rise but moves only the common mode.
 
+Quantizer kickback and comparator offsets
+-----------------------------------------
+
+With the refresh moved off the strobe, ``quantizer_kick`` still read 5.6 mV at ss, 1.08 V, -40 C (5.1 mV at tt,
+4.1 mV at ff), 3 to 8 mV of it in idle cycles. ``quantizer_offset`` and ``sarcomp_offset`` failed at ff, 1.32 V,
+125 C, with -25.2 mV against 18 mV (sigma 12.6 mV) and 13.3 mV against 9 mV (sigma 4.65 mV) over twenty samples
+(``offsets`` bench, schematics of commit 531f0ca).
+
+- Cause, kick: the quantizer's StrongARM pair sat on x2. Its gates took the channel charge of the pair turning
+  on at the strobe, and dp and dn, which swing by the supply as the latch regenerates, coupled back through
+  Cgd. A half-width pair gave 2.3 mV at tt but raised the offset, and cross-coupled 2 fF neutralising
+  capacitors gave 3.2 mV at tt and moved x2's common mode by 10 mV, so neither was kept.
+- Cause, offsets: the latch's own mismatch, divided by the gain that the input pair builds on dp and dn before
+  the latch devices turn on. That gain is about gm/I times a threshold, and both fall when hot. In the SAR
+  comparator, latch devices of 8/1 um in place of 4/0.5 um made it worse (sigma 12 mV against 6.3 mV at ff on
+  six samples).
+- Fix, quantizer: a static PMOS preamplifier (8/0.5 um pair, 20 kohm tail, 40 kohm loads, gain 4.3 to 4.7)
+  ahead of a StrongARM with a 2/0.2 um pair. It adds three transistors and three resistors and draws 18 uA at
+  tt.
+- Fix, SAR comparator: the StrongARM's tail went from 4/0.3 um to 2/1 um, which keeps the pair in weak
+  inversion through the integration. A static preamplifier like the quantizer's gave a similar offset, but
+  its gate capacitance followed the top plates' differential voltage: the array's gain to the comparator
+  fell from 0.689 to 0.576 to 0.603 with the residue, and ``residue_error`` rose to 0.50 LSB at ss.
+- Result: over twenty samples at tt, ss and ff every sample is within its row, the worst being 7.3 mV for the
+  quantizer (sigma 2.70 mV) and 3.6 mV for the SAR comparator (sigma 2.09 mV), both at ff (``offsets`` bench on
+  the cells of commit 4eb8c10). ``quantizer_kick`` reads 1.54 mV at tt, 1.24 mV at ss and 2.76 mV at ff
+  (``signoff sim signoff/ravix.toml residue --schematic --corner C``), so that row still misses.
+- Open: with the quantizer's inputs taken from x2 through ideal unity-gain buffers, hand runs of the residue
+  deck still read 1.42 mV at ss and 3.62 mV at ff (0.61 and 2.83 mV in the idle cycle). What is left is
+  therefore not the quantizer's own kick, and its source has not been found.
+
 DC error at ff
 --------------
 

@@ -102,7 +102,7 @@ Changes from the plan
   the swing ends instead.
 - OTAs take local re-mirrors at other lengths from vbp and vbn, which keep the first-stage headroom.
 - The array has a qclk input. Its bottom plates meet x2 from qclk fall to p1d fall of cycle 0, so the quantizer has
-  decided (1.65 ns at ss, -40 C) long before the array loads the second integrator. qclk is 9.9, 13.0 and 8.1 ns
+  decided (1.77 ns at ss, -40 C) long before the array loads the second integrator. qclk is 9.9, 13.0 and 8.1 ns
   wide at tt, ss and ff, set by an RC in the clock generator.
 - The clock generator is open loop (each phase rises an RC delay after its clock edge). The first cut, with
   cross-coupled gates, had no operating point at ss and -40 C.
@@ -228,6 +228,110 @@ CMFB current so far that the first integrator latched low at ff, 1.08 V, 125 C, 
 With the OTA redrawn in wider fingers and XMNB2 at 10 um, ``signoff sim design/headroom.toml ota1_headroom
 --corner ss_1p08v_m40c --schematic`` gives MNCC 19 mV into triode and the fold cascodes 83 mV of margin; the
 other corners were not rerun.
+
+Comparators
+-----------
+
+Both comparators are StrongARM latches with PMOS input pairs, followed by two kit inverters and a NAND SR latch
+that holds q and qb through the reset phase. Every StrongARM node resets to vss while the strobe is low. The
+inverters give both outputs the same load whatever the last decision was (see the design failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Input
+     - Front end
+     - Static current
+   * - ravix_quantizer
+     - x2, about 0.30 V
+     - static preamplifier, gain 4.3 to 4.7, into a small StrongARM
+     - 11 uA at ss, 18 uA at tt, 28 uA at ff
+   * - ravix_sarcomp
+     - array top plates, about 0.25 V
+     - StrongARM with a 24/0.5 um pair and a weak 2/1 um tail
+     - none
+
+The quantizer's row on kickback (1 mV on x2 in the first 3 ns of the strobe) and its offset row pull the same
+input pair in opposite directions. A smaller pair kicks less but mismatches more, and a larger latch and pair
+lower the offset but take more gate charge from x2 when they turn on and regenerate. Isolation without gain
+did not close it either: cross-coupled neutralising capacitors left 3.2 mV at tt and moved x2's common mode,
+and series switches or a sampled input would put switching charge and a capacitor on x2 in place of the
+latch. We placed a static preamplifier ahead of the latch, because it settles both rows at once. Its gate
+charge does not change at the strobe, the latch's kick reaches x2 only through the preamplifier's Cgd, and
+its gain divides the latch's offset, so the latch pair can be small (2/0.2 um), which in turn reduces the
+kick on the preamplifier's outputs. It costs three transistors and three rppd resistors.
+
+The cell has no bias input, so the preamplifier's tail is a 20 kohm resistor and its loads are 40 kohm. The
+current then rises with supply and temperature, which keeps the gain near 4.5 at the hot corner, where the
+latch's mismatch is largest. The outputs sit at 0.24 to 0.52 V, low enough for the PMOS latch pair at every
+corner. The gain is gm times the load, that is gm/I times the output level, so a larger load raised the gain
+from 2.5 to 4.7 at tt (hand DC runs of the preamplifier alone), and the quantizer's offset sigma at ff fell
+from 3.8 to 1.8 mV on six samples.
+
+The SAR comparator has no kickback row. A static preamplifier there took its offset sigma at ff to 1.9 mV on
+six samples, but the pair's gate capacitance then changes with the top plates' differential voltage, and the
+array's gain to the comparator fell from 0.689 to 0.576 to 0.603 depending on the residue, which took
+residue_error to 0.50 LSB at ss, 1.08 V, -40 C (``residue`` bench). It keeps its StrongARM and gets a weaker
+tail instead. The gain that the input pair builds on dp and dn before the latch devices turn on is about
+gm/I times their threshold, and a 2/1 um tail in place of the 4/0.3 um one keeps the pair in weak inversion
+for longer. This cuts the offset by about 2.5 and costs decision time (5.1 ns at ss against 2.8 ns), which
+the 10 ns row allows. Its input pair is unchanged, so the array's gain to the comparator stays at 0.67 to
+0.69 and the 9 mV row still stands for 1.5 LSB at the comparator.
+
+The figures below are from ``signoff sim signoff/ravix.toml quantizer sarcomp --schematic --corner C``, the
+``residue`` bench at each corner (schematic) and the ``offsets`` bench with twenty samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 125 C
+   * - quantizer tdec_ns at 1 mV
+     - 5 ns
+     - 0.99 ns
+     - 1.77 ns
+     - 0.73 ns
+   * - sarcomp tdec_ns at 1 mV
+     - 10 ns
+     - 3.90 ns
+     - 5.13 ns
+     - 3.68 ns
+   * - quantizer_kick_mv, cycle 0
+     - 1 mV
+     - 1.54 mV
+     - 1.24 mV
+     - 2.76 mV
+   * - quantizer_kick_idle_mv, cycle 4
+     -
+     - 0.60 mV
+     - 0.62 mV
+     - 3.10 mV
+   * - residue_error_lsb
+     - 0.5 LSB
+     - 0.065 LSB
+     - 0.235 LSB
+     - 0.118 LSB
+   * - array_connect_ns
+     - at least 5 ns
+     - 10.1 ns
+     - 13.4 ns
+     - 8.3 ns
+   * - cdac_gain
+     -
+     - 0.682
+     - 0.688
+     - 0.673
+
+The kick fell from 5.1, 5.6 and 4.1 mV but still misses the row at every corner, and the part that is left is
+not all the quantizer's. With the quantizer's inputs taken from x2 through ideal unity-gain buffers, so that
+it cannot disturb x2 at all, hand runs of the residue deck still read 1.42 mV at ss, 1.08 V, -40 C and 3.62 mV
+at ff, 1.32 V, 125 C (0.61 and 2.83 mV in the idle cycle). Something else moves x2 differentially in the first
+3 ns after qclk rises, and it has not been found yet. A smaller preamplifier pair (4/0.5 um) and latch pair (1/0.2 um) gave 3.12 mV
+at ff, no better. The SAR ramp at ss, 1.08 V, -40 C gives 0 LSB (gain 0.999, offset 0.09 LSB, 533 CPU seconds).
 
 Noise and distortion budget
 ---------------------------
@@ -429,7 +533,9 @@ both comparators, loaded as in the converter and bisected at once, one strobe a 
 
 The ideal residue leaves at least 7.4 LSB free at -6 dBFS over seven tones, and the two comparators take 3.5 LSB of
 it. The rest is left for the residue gain of the array and for x2 settling. Twenty mismatch samples at each corner
-(``signoff sim -j 1 signoff/ravix.toml offsets --corner CORNER``, schematics of commit 531f0ca) gave:
+(``signoff sim -j 1 signoff/ravix.toml offsets --corner CORNER``) gave the figures below. The integrator's rows
+are from the schematics of commit 531f0ca, the comparators' from the preamplified quantizer and the weak-tail
+SAR comparator (runs of 149, 201 and 151 CPU seconds at tt, ss and ff).
 
 .. list-table::
    :header-rows: 1
@@ -460,45 +566,49 @@ it. The rest is left for the residue gain of the array and for x2 settling. Twen
      - 0
    * - quantizer_offset_mv
      - tt
-     - -1.42 mV
-     - 6.79 mV
-     - -13.9 to +12.3 mV
+     - -0.44 mV
+     - 2.14 mV
+     - -6.4 to +3.3 mV
      - 0
    * - quantizer_offset_mv
      - ss, 1.08 V, -40 C
-     - -0.83 mV
-     - 4.06 mV
-     - -8.9 to +7.0 mV
+     - -0.39 mV
+     - 2.18 mV
+     - -6.1 to +3.9 mV
      - 0
    * - quantizer_offset_mv
      - ff, 1.32 V, 125 C
-     - -2.09 mV
-     - 12.6 mV
-     - -25.2 to +19.8 mV
-     - 4
+     - -0.58 mV
+     - 2.70 mV
+     - -7.3 to +4.5 mV
+     - 0
    * - sarcomp_offset_mv
      - tt
-     - -0.44 mV
-     - 2.30 mV
-     - -4.2 to +5.5 mV
+     - -0.25 mV
+     - 1.20 mV
+     - -2.3 to +1.7 mV
      - 0
    * - sarcomp_offset_mv
      - ss, 1.08 V, -40 C
-     - -0.16 mV
-     - 1.48 mV
-     - -3.3 to +2.0 mV
+     - -0.19 mV
+     - 0.90 mV
+     - -1.7 to +1.1 mV
      - 0
    * - sarcomp_offset_mv
      - ff, 1.32 V, 125 C
-     - -0.94 mV
-     - 4.65 mV
-     - -8.0 to +13.3 mV
-     - 1
+     - -0.30 mV
+     - 2.09 mV
+     - -3.6 to +3.3 mV
+     - 0
 
-The same seeds give the same devices at every corner, and both comparators' offsets grow about threefold from ss,
--40 C to ff, 125 C, sample by sample, so the latch's own mismatch, referred through a preamplifying gain that
-falls when hot, dominates over the input pair's. The quantizer_offset and sarcomp_offset rows fail at ff, 1.32 V,
-125 C, and int1_offset fails by one sample at ss, 1.08 V, -40 C.
+The same seeds give the same devices at every corner. With the StrongARMs alone, both comparators' offsets
+grew about threefold from ss, -40 C to ff, 125 C, sample by sample, because the latch's own mismatch, referred
+through a pair gain that falls when hot, dominated (quantizer sigma 12.6 mV and SAR comparator 4.65 mV at ff).
+The quantizer's preamplifier and the SAR comparator's weak tail (see Comparators) take the worst samples to
+7.3 mV and 3.6 mV against 18 and 9 mV. The SAR comparator's 3.6 mV is 0.6 LSB at the comparator (0.67 of the
+9.4 mV residue LSB), since its input pair and so the array's gain are unchanged. int1_offset fails by one
+sample at ss, 1.08 V, -40 C on the schematics of commit 531f0ca. The same seeds on the present extraction give
+at most 0.38 %FS.
 
 Simulation time
 ---------------

@@ -44,12 +44,12 @@ worst corner and level are named; the crossing corners are in `signoff/crossings
 | Bias start-up after a 1 us ramp (`bias_startup`) | at most 2 us | 0.67 us | ss | schematic |
 | Switch on-resistance against budget (`switch_ron`) | at most 1 | 0.61 | ss, 1.08 V, -40 C (every corner) | schematic |
 | Residue sampled by the array (`residue_error`) | at most 0.5 LSB | 0.24 LSB | ss, 1.08 V, -40 C | schematic |
-| Array connection after qclk (`array_connect_delay`) | at least 5 ns | 8.3 ns | ff, 1.32 V, 125 C | schematic |
-| Quantizer input kick at the strobe (`quantizer_kick`) | at most 1 mV | 5.6 mV (missed) | ss, 1.08 V, -40 C | schematic |
+| Array connection after qclk (`array_connect_delay`) | at least 5 ns | 8.29 ns | ff, 1.32 V, 125 C | schematic |
+| Quantizer input kick at the strobe (`quantizer_kick`) | at most 1 mV | 2.76 mV (missed) | ff, 1.32 V, 125 C | schematic |
 | SAR ramp error beyond quantization (`sar_ramp_error`) | at most 0.3 LSB | 0 LSB | every corner | schematic |
-| Clock non-overlap, quantizer and SAR comparator decision | 1 ns, 5 ns, 10 ns | 1.40 ns, 1.65 ns, 2.78 ns | worst corner each | schematic |
+| Clock non-overlap, quantizer and SAR comparator decision | 1 ns, 5 ns, 10 ns | 1.40 ns, 1.77 ns, 5.13 ns | worst corner each | schematic |
 | First-integrator noise, -6 dBFS (`int1_noise_snr`) | at least 73.4 dB | 69.9 dB (missed) | ff, 1.32 V, 125 C | extracted, estimate from .noise |
-| Offsets over 20 seeds (`int1_offset`, `quantizer_offset`, `sarcomp_offset`) | 0.5 %FS, 18 mV, 9 mV | 0.38 %FS, 25.2 mV (missed), 13.3 mV (missed) | ss; ff; ff | extracted (integrator), schematic |
+| Offsets over 20 seeds (`int1_offset`, `quantizer_offset`, `sarcomp_offset`) | 0.5 %FS, 18 mV, 9 mV | 0.38 %FS, 7.3 mV, 3.6 mV | ss; ff; ff | extracted (integrator), schematic |
 | Miller capacitors at a quarter (planted fault) | must fail `int1_pm` | caught, 11.8 to 17.8 deg | every corner | extracted |
 | Drawn core: DRC, LVS, settling on its extraction, wrong-plate fault (`signoff/int1.toml`) | 0 errors, match, 0.1 %, caught | 0, match, 0.038 %, caught by LVS | ss, 1.08 V, -40 C | extracted |
 | Crossings at 1.08 V, 125 C (`signoff/crossings.toml`) | as the rows above | settling 0.028 %, int2 PM 72.8 deg, OTA2 CM PM 48.6 deg, recovery 250 ns, CM error 16.7 mV (missed) | ss, ff and tt at 1.08 V, 125 C; ff at 1.32 V, -40 C; ss with bcs passives | schematic, first integrator extracted |
