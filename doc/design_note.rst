@@ -101,6 +101,8 @@ Changes from the plan
   saturation voltage has a floor of about 0.11 V at 27 C and 0.14 V at 125 C. The swing is judged by the gain at
   the swing ends instead.
 - OTAs take local re-mirrors at other lengths from vbp and vbn, which keep the first-stage headroom.
+- The quantizer has a static preamplifier ahead of its StrongARM, which stops most of its kick into x2 and
+  divides the latch's offset (see Comparators).
 - The array has a qclk input. Its bottom plates meet x2 from qclk fall to p1d fall of cycle 0, so the quantizer has
   decided (1.77 ns at ss, -40 C) long before the array loads the second integrator. qclk is 9.9, 13.0 and 8.1 ns
   wide at tt, ss and ff, set by an RC in the clock generator.
