@@ -143,7 +143,7 @@ With the refresh moved off the strobe, ``quantizer_kick`` still read 5.6 mV at s
   comparator, latch devices of 8/1 um in place of 4/0.5 um made it worse (sigma 12 mV against 6.3 mV at ff on
   six samples).
 - Fix, quantizer: a static PMOS preamplifier (8/0.5 um pair, 20 kohm tail, 40 kohm loads, gain 4.3 to 4.7)
-  ahead of a StrongARM with a 2/0.2 um pair. It adds three transistors and three resistors and draws 18 uA at
+  ahead of a StrongARM with a 2/0.2 um pair. It adds two transistors and three resistors and draws 18 uA at
   tt.
 - Fix, SAR comparator: the StrongARM's tail went from 4/0.3 um to 2/1 um, which keeps the pair in weak
   inversion through the integration. A static preamplifier like the quantizer's gave a similar offset, but

@@ -262,7 +262,7 @@ and series switches or a sampled input would put switching charge and a capacito
 latch. We placed a static preamplifier ahead of the latch, because it settles both rows at once. Its gate
 charge does not change at the strobe, the latch's kick reaches x2 only through the preamplifier's Cgd, and
 its gain divides the latch's offset, so the latch pair can be small (2/0.2 um), which in turn reduces the
-kick on the preamplifier's outputs. It costs three transistors and three rppd resistors.
+kick on the preamplifier's outputs. It costs two transistors and three rppd resistors.
 
 The cell has no bias input, so the preamplifier's tail is a 20 kohm resistor and its loads are 40 kohm. The
 current then rises with supply and temperature, which keeps the gain near 4.5 at the hot corner, where the
