@@ -10,9 +10,6 @@ xbias vdd 0 vbn vbp ravix_bias
 * MIRROR LOADS
 xcn vbn 0 cparasitic c=2p
 xcp vdd vbp cparasitic c=2p   ; PMOS mirror gates couple to vdd, which delays self-start
-* The first OTA's decoupling of both lines
-xdn vbn 0 cap_cmim w=36.5u l=36.5u
-xdp vbp vdd cap_cmim w=36.5u l=36.5u
 xrefp dp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 vmp dp dpl 0
 xloadn dpl dpl 0 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -53,9 +53,9 @@ efp fp 0 vol='0.25 + 0.5*(v(vt1) - v(outp) + v(outn))'
 efn fn 0 vol='0.25 - 0.5*(v(vt1) - v(outp) + v(outn))'
 lfp fp gp 1e12
 lfn fn gn 1e12
-gsc 0 xota.ctrl cur='2*20e6*125f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
-gsgp 0 gp cur='20e6*5p*(v(vicm) - (v(gp)+v(gn))/2)'
-gsgn 0 gn cur='20e6*5p*(v(vicm) - (v(gp)+v(gn))/2)'
+gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+gsgp 0 gp cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
+gsgn 0 gn cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
 
 * SECOND OTA, LOOP BROKEN AT ITS INPUTS
 * As in the OTA2 bench in its integration phase. The array and the quantizer load x2 with capacitance

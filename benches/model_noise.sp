@@ -72,7 +72,7 @@ l2n f2n xint2.gn 1e12
 * As in the OTA bench, the refresh capacitors' averaged charge (2*fs*Cr per volt) stands in for the
 * switches, which held static would leave the control node without a DC level. It acts on the common
 * mode only, so it moves no differential noise.
-gsc 0 xint1.xota_ctrl cur='2*20e6*250f*(v(xint1.xota_vcmr) + (v(x1p)+v(x1n))/2 - v(vocm) - v(xint1.xota_ctrl))'
+gsc 0 xint1.xota_ctrl cur='2*20e6*100f*(v(xint1.xota_vcmr) + (v(x1p)+v(x1n))/2 - v(vocm) - v(xint1.xota_ctrl))'
 gsc2 0 xint2.xota.ctrl cur='2*20e6*100f*(v(xint2.xota.vcmr) + (v(x2p)+v(x2n))/2 - v(vocm) - v(xint2.xota.ctrl))'
 
 * SAMPLED CHARGE PROBES

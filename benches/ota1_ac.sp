@@ -65,13 +65,13 @@ lfn fn gn 1e12
 * In steady state the refresh caps move 2*fs*Cr of charge per volt between ctrl and the level
 * vcmr + outcm - vocm, so gsc stands in for them. It sets the CMFB operating point and gives the
 * common-mode loop its gain below the sense-cap corner, which static switches alone do not.
-gsc 0 xota.ctrl cur='2*20e6*125f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
 
 * SUMMING-NODE COMMON MODE
 * Each p2 the Cs1 top plates, reset to vicm in p1, share charge with the summing nodes. gsg stands in
 * for that (fs*Cs1 per side) and acts on the common mode only, so the loop break above stays exact.
-gsgp 0 gp cur='20e6*5p*(v(vicm) - (v(gp)+v(gn))/2)'
-gsgn 0 gn cur='20e6*5p*(v(vicm) - (v(gp)+v(gn))/2)'
+gsgp 0 gp cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
+gsgn 0 gn cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
 
 * CMFB LOOP PROBE
 * Blackman's formula at ctrl, T = Zopen/Zclosed - 1. In the open run cbrk holds the CMFB mirror node cmp

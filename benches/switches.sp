@@ -54,8 +54,8 @@ meas dc r025 find ron_um at=0.25
 meas dc r036 find ron_um at=0.36
 meas dc r040 find ron_um at=0.40
 meas dc r047 find ron_um at=0.47
-let tau_sc1_sample = (r025/30 + r036/40) * 5p
-let tau_sc1_integrate = (r025/60 + r040/60) * 5p
+let tau_sc1_sample = (r025/12 + r036/16) * 2p
+let tau_sc1_integrate = (r025/24 + r040/24) * 2p
 let tau_sc2_sample = (r025/4 + r047/6) * 0.25p
 let tau_sc2_integrate = (r025/6 + r047/6) * 0.25p
 let tau_sc2_dac = (r025/6 + r040/4) * 0.2p
@@ -63,7 +63,7 @@ let tau_cdac_sample = r047/4 * 0.16p + r025/4 * 0.4p
 let tau_cdac_lsb = r047/0.5 * 5f + r025/4 * 0.4p
 let tau_cdac_convert = r040/4 * 0.16p
 let tau_cdac_gamma = r040/2 * 80f
-let tau_cmfb = (r047/5 + r040/1) * 250f
+let tau_cmfb = (r047/2 + r040/0.4) * 100f
 let ratio_sc1_sample = tau_sc1_sample / 2.2n
 let ratio_sc1_integrate = tau_sc1_integrate / 1n
 let ratio_sc2_sample = tau_sc2_sample / 2.2n

@@ -290,3 +290,17 @@ and -19 mV, and ``ota1_ac`` gives 65.2 dB there against 72.5 dB before.
 - Open: XMNB stays at 4 um, and the ss gain keeps 5 dB over the 60 dB row. Narrower cascode fingers (four of
   12.5 um) left the cascodes 23 mV into triode at ss. A cascode bias that tracks the 25 um fingers without moving
   MNC's drain, for example a separate gate for MNCC, was not tried.
+
+Converter DC error of the resized first integrator
+--------------------------------------------------
+
+The first integrator scaled by 2.5 for its noise budget met every block row on its extraction, but the whole
+converter on it gave 0.98 %FS at tt, +0.5 FS and 0.47 %FS at ff, 1.32 V, 125 C, -0.5 FS (``signoff sim
+signoff/ravix.toml converter``), against 0.04 and 0.27 %FS with the first cut.
+
+- Cause: not isolated. Both errors are positive, so the larger part acts as an offset rather than the
+  references' drop (refp drew 13.9 uA at tt, 1.4 mV behind the bench's 100 ohm), and the model with the
+  block-run offset and reference drop gave -0.02 %FS at the tt input.
+- Fix: none kept. The cells and the drawn core stay at the first cut's sizes, and ``int1_noise_snr`` stays
+  listed as missed. The next runs are the converter at 0 FS on the resized core and the same with ideal
+  references, to split offset from gain.

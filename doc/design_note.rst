@@ -75,8 +75,7 @@ A 0.13 um switch loses its drive above 0.35 V (5.2 kohm um, then 9.1 at 0.40 V),
 6.5 kohm um at 0.45 V. We take L = 0.5 um for every switch and V_sw,max = 0.45 V, which agrees with
 1.08 V - Vth(0.5 um, VSB 0.45 V) - 0.15 V = 0.52 V with some margin for the resistance knee.
 
-With that limit VR stays at its largest value, 0.30 V, so Cs1 needs no more than the 2.0 pF of the first cut for
-the switches' sake. The noise budget later took it to 5 pF.
+With that limit VR stays at its largest value, 0.30 V, so Cs1 stays at 2.0 pF:
 
 .. list-table::
    :header-rows: 1
@@ -133,24 +132,24 @@ it into a current, and a PMOS mirror (MPD into MSP and MSN) adds that current to
      - First OTA
      - Second OTA
    * - CMFB share of the fold current at tt
-     - 100 uA of 120 uA (mirror ratio 2)
+     - 40 uA of 50 uA (mirror ratio 2)
      - 20 uA of 25 uA (mirror ratio 1)
    * - Mirror devices
-     - 20 um and 40 um, L = 1 um
+     - 8 um and 16 um, L = 1 um
      - 4 um, L = 0.5 um
    * - Cs, Cr
-     - 250 fF, 250 fF
+     - 100 fF, 100 fF
      - 100 fF, 100 fF
    * - Refresh across the outputs
      - p1
      - p2, so nothing meets x2 while the quantizer decides
    * - Control device and replica
-     - MNC 100 um / 2 um with a cascode (MNCC, gate on vnc); MNR 100 um / 2 um at 50 uA
+     - MNC 40 um / 2 um with a cascode (MNCC, gate on vnc); MNR 40 um / 2 um at 20 uA
      - MNC 40 um / 2 um with a cascode; MNR 20 um / 2 um at 10 uA
 
 The CMFB must be able to turn the output stage off with the input pair cut off, because the summing nodes follow
 the outputs through Ci, and above about 0.6 V the pair is off and the p2 switches do not conduct. The design
-failures note the latch that this caused at 1.08 V and 125 C. The ctrl-side refresh switches are 1 um wide, and
+failures note the latch that this caused at 1.08 V and 125 C. The ctrl-side refresh switches are 0.4 um wide, and
 a dummy as wide as both takes their channel charge back, because that charge moves the output common mode by
 q/2Cs.
 
@@ -168,17 +167,17 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - x1 at p1 end, p2 end
      - x2 at p1 end, p2 end
    * - tt
-     - 200 ns
-     - -0.3 mV, -0.8 mV
-     - -4.9 mV, -4.7 mV
-   * - ss, 1.08 V, -40 C
      - 150 ns
-     - 3.7 mV, -0.5 mV
-     - -2.4 mV, -1.1 mV
+     - -1.5 mV, -4.6 mV
+     - -6.8 mV, -4.8 mV
+   * - ss, 1.08 V, -40 C
+     - 250 ns
+     - 7.1 mV, 3.5 mV
+     - -4.9 mV, -1.0 mV
    * - ff, 1.32 V, 125 C
      - 250 ns
-     - -2.3 mV, -0.4 mV
-     - 1.8 mV, -4.2 mV
+     - -9.5 mV, -13.8 mV
+     - 1.9 mV, -4.7 mV
    * - ff, 1.08 V, 125 C (schematic)
      - 250 ns
      - 3.1 mV, 6.9 mV
@@ -188,18 +187,17 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - -9.2 mV, -13.7 mV
      - -6.2 mV, -15.4 mV
 
-The three locked corners are from the resized first integrator's extraction, the two crossings from the first
-cut's schematic. Every start returns within 250 ns, five cycles. The steady common modes are within 5 mV at the
-locked corners since the first OTA's taps decouple vbp and vbn (design failures, Second OTA's common mode after the
-resize). Before the resize the first OTA's was 13.8 mV low on its extraction at ff, 1.32 V, 125 C, and the
-second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C on the first cut. What is left is the
+Every start returns within 250 ns, five cycles. The steady common modes are within 10 mV at tt and ss, but not at
+ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
+second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C. What is left is the
 supply and temperature dependence of the fold currents against the replica, which the CMFB turns into a ctrl
 offset, and the part of the refresh switches' charge that the dummy does not take back. The second OTA's dummy
 at the full width of its switches gave -16.8 mV at tt, at half width 16.5 mV at ff, 1.08 V, 125 C, so no dummy
 size meets 10 mV at every corner with this control stage.
 
-The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The resized
-first OTA's are 50.4 to 51.5 degrees at tt, ss and ff on its extraction (layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
+The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The first
+OTA's are 51.3 to 52.4 degrees at tt, ss and ff on the schematic and 46.6 to 50.4 degrees on its extraction
+(layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
 over tt, ss, ff and ff at 1.08 V, 125 C in its three states, the worst in the refresh phase at ss.
 
 Device headroom
@@ -232,12 +230,6 @@ CMFB current so far that the first integrator latched low at ff, 1.08 V, 125 C, 
 With the OTA redrawn in wider fingers and XMNB2 at 10 um, ``signoff sim design/headroom.toml ota1_headroom
 --corner ss_1p08v_m40c --schematic`` gives MNCC 19 mV into triode and the fold cascodes 83 mV of margin; the
 other corners were not rerun.
-
-The resized OTA draws its cascodes (XM3C, XM4C, MNCC) in 25 um fingers, and the cascode gate diode XMNB stays at
-4 um. The same run gives these least margins: 101 mV at tt (replica MNR), and at ss, 1.08 V, -40 C the fold
-cascodes 40 mV and MNCC 61 mV into triode, which costs gain there (65.2 dB in ``ota1_ac``, the lowest of the
-three corners). XMNB at 14 um kept every device saturated at ss (16 mV least, 73.4 dB), but moved the first
-OTA's steady common mode to 12 mV at ff, 1.32 V, 125 C (design failures), so it was not kept.
 
 Comparators
 -----------
@@ -350,8 +342,7 @@ We hold the converter to 69 dB SNDR at -6 dBFS at the worst corner, 3 dB over th
 signal at 11.25e-3 V^2 (0.15 V differential amplitude), every error together must stay at or below 1.42e-9 V^2
 in band, and the thermal noise and distortion together at or below about 0.81e-9 V^2 next to the quantization
 noise of the 6-bit SAR. The lines below are in-band, differential and referred to the input, at the worst corner
-(ff, 1.32 V, 125 C) unless named otherwise. The first integrator's line is from its resized extraction, the
-others from the schematics of commit 531f0ca, before the resize.
+(ff, 1.32 V, 125 C) unless named otherwise, from the schematics of commit 531f0ca.
 
 .. list-table::
    :header-rows: 1
@@ -365,12 +356,12 @@ others from the schematics of commit 531f0ca, before the resize.
      - ``python3 -m ravix.loop OTA1_LOG OTA2_LOG``, ideal rows, mean over six tones
      - model
    * - First integrator: kT/C, OTA1 and its flicker noise
-     - 0.46e-9 V^2 (73.9 dB); 0.32e-9 at tt (75.5 dB), 0.23e-9 at ss, 1.08 V, -40 C (77.0 dB)
-     - ``signoff sim signoff/ravix.toml int1_noise --corner ff_1p32v_125c``, and at tt and ss_1p08v_m40c
-     - extracted, estimate from .noise
+     - 1.25e-9 V^2 (69.6 dB); 0.88e-9 at tt, 0.63e-9 at ss, 1.08 V, -40 C
+     - ``signoff sim signoff/ravix.toml int1_noise --corner ff_1p32v_125c``
+     - schematic, estimate from .noise
    * - Second integrator: kT/C of Cs2 and Cd2, OTA2, OTA1's output in p1
      - 0.19e-9 V^2; 0.12e-9 at tt, 0.08e-9 at ss, 1.08 V, -40 C
-     - ``signoff sim signoff/ravix.toml int2_noise --corner ff_1p32v_125c``, not rerun since the resize
+     - ``signoff sim signoff/ravix.toml int2_noise --corner ff_1p32v_125c``
      - schematic, estimate from .noise
    * - Array and comparators
      - 0.02e-9 V^2
@@ -389,198 +380,55 @@ others from the schematics of commit 531f0ca, before the resize.
      -
      -
    * - Thermal noise and distortion
-     - 0.73e-9 V^2, against 0.81e-9 V^2
+     - 1.50e-9 V^2, against 0.81e-9 V^2
      -
      -
    * - Total
-     - 1.28e-9 V^2, SNDR 69.4 dB
+     - 2.05e-9 V^2, SNDR 67.4 dB
      -
      -
 
-The total meets our 69 dB target by 0.4 dB, before any distortion of the switches and the references, which no
-run has estimated yet. The ``int1_noise_snr`` row (73.4 dB, the first integrator's 0.51e-9 V^2 share) is met at
-the three corners on the extraction. The second integrator's line still carries OTA1's output noise from before
-the resize, which has since fallen. The leak and curve lines were run on the first cut's gain curves, whose gain
-is lower than the resized OTA's at every point that ``ota1_ac`` prints (48.5 against 51.9 dB at 380 mV at ff).
+The total misses our 69 dB target by 1.6 dB and meets the specification's 66 dB by 1.4 dB, before any distortion of
+the switches and the references, which no run has estimated yet (the plan allowed 0.30e-9 V^2 for the output
+stage, the switches and the references, which would leave 66.8 dB). The first integrator alone is 2.4 times the
+0.51e-9 V^2 that the plan gave it, and the ``int1_noise_snr`` row (73.4 dB, that share) fails at every corner:
+71.1 dB at tt, 72.5 dB at ss, 1.08 V, -40 C and 69.6 dB at ff, 1.32 V, 125 C.
 
 The second integrator's line is found the same way by ``int2_noise``: the charge on the shared top plate of Cs2
 and Cd2, in volts of x1, in both phases, with the first integrator as its source and the quantizer as its load.
 Referred to the input it is shaped by (1 - z^-1)/a1, so pi^2/(3 OSR^3)/a1^2 of it lies in the band.
 
-Resize of the first integrator
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every line of the first integrator scales as 1/k when Cs1, Ci1 and OTA1's Miller capacitors, device widths and
+currents are all scaled by k, since a1 stays 0.4 and the OTA's bandwidth and phase margin stay where the settling
+row put them. Holding the thermal noise and distortion to 0.81e-9 V^2 needs k of at least 2.2. With k = 2.5
+(Cs1 = 5 pF, Ci1 = 12.5 pF, Cc1 = 3.3 pF, OTA1 at about 2.5 times its current) the first integrator drops to
+0.50e-9 V^2, the thermal noise and distortion to 0.75e-9 V^2 and the total to 1.30e-9 V^2 (69.4 dB).
+OTA1's 0.78 mW of the plan's power table then becomes about 1.95 mW, and the converter's 1.43 mW at tt about
+2.6 mW, inside the 3.5 mW of the specification. The input and reference switches and the reference decoupling
+grow by the same factor, because the DAC charge per cycle does. Switch and reference distortion of 0.30e-9 V^2,
+if a run finds that much, would take the resized total to 68.5 dB.
 
-The first cut's first integrator gave 1.25e-9 V^2 at ff (69.6 dB on the schematic, 69.9 dB on its extraction),
-2.4 times its share. Every line of it scales as 1/k when Cs1, Ci1, OTA1's Miller capacitors, device widths and
-currents are all scaled by k, since a1 stays 0.4 and the OTA's bandwidth and phase margin stay where the
-settling row put them. Holding the thermal noise and distortion to 0.81e-9 V^2 needed k of at least 2.2, and
-we took k = 2.5:
+Resize tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+We built the resize with k = 2.5 in the cells and the drawn core: Cs1 = 5 pF and Ci1 = 12.5 pF in 0.625 pF
+units, Cc1 = 3.5 pF (3.25 pF rang on the extraction), OTA1's widths, currents, CMFB capacitors and switches
+scaled, each mirror at its reference's finger width, 201 transistors extracted, and 2 pF on vbp and vbn at
+OTA1's taps, whose switching otherwise moved OTA2's output common mode by 10 mV. DRC, LVS and the drawn core's
+settling passed. On its extraction ``int1_noise`` gave 75.5, 77.0 and 73.9 dB at tt, ss and ff against the
+73.4 dB row, ``int1_settling`` 0.002 to 0.009%, ``ota1_dc_gain`` 65.2 dB worst (ss, where the fold cascodes sit
+40 mV into triode), ``cm_error`` 4.9 mV worst, and the model bench 69.8 dB worst for ``sndr`` and 69.4 dB for
+``sndr_mismatch`` (``signoff sim signoff/ravix.toml model --samples 20``).
 
-   * - Item
-     - First cut
-     - Resized
-   * - Cs1, Ci1 (unit)
-     - 2 pF, 5 pF (0.5 pF)
-     - 5 pF, 12.5 pF (0.625 pF, so both counts are even)
-   * - Cc1, zero resistor
-     - 1.3 pF, rppd 1 um by 5 um
-     - 3.5 pF, rppd 2.5 um by 5 um
-   * - OTA1 tail, fold sinks, output sinks (design values)
-     - 160 uA, 130 uA, 190 uA
-     - 400 uA, 325 uA, 475 uA
-   * - CMFB fixed share, CMFB share, replica (design values)
-     - 10 uA, 40 uA, 20 uA
-     - 20 uA, 100 uA, 50 uA
-   * - CMFB sense and refresh caps, their switches
-     - 100 fF, 2 um and 0.4 um
-     - 250 fF, 5 um and 1 um
-   * - Input and DAC switches
-     - 12 to 24 um
-     - 30 to 60 um, each switch's RC kept
-   * - Bias decoupling at OTA1's taps
-     - none
-     - 2 pF on vbp and on vbn
-   * - OTA1 transistors, extracted
-     - 208
-     - 201
-
-The benches' stand-ins for the refresh (``gsc``) and the Cs1 charge sharing (``gsg``) scale with the caps. Note
-that the one in ``ota1_ac`` stands for 125 fF of refresh capacitance where the cell has 250 fF, half as before the
-resize, and the CMFB margin with the full value was not run.
-
-The local references of the tail and of the vn2 sinks take 2.5 times the bias cell's 10 uA as five fingers of
-its own width (4 um PMOS, 2 um NMOS) into a diode of two fingers, so each mirror keeps its reference's finger
-width, and the bias cell and OTA2 are unchanged. Devices that mirror nothing (the input pair, the output drivers,
-the cascodes, MNC and its replica) took fewer, wider fingers, so the extraction has 201 transistors instead of
-208. The balance of the fold node (fold sink against half the tail, the fixed share and twice the replica
-current) no longer comes out in whole fingers, so XMNB2 was trimmed for the output common mode. The attempts,
-each on ``ota1_ac`` or ``int1_step`` at one corner:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Figure
-     - Run
-   * - All sizes scaled by 2.5, XMNB2 two fingers of 25 um
-     - 67.7 dB, 73.2 deg, CM margin 51.5 deg, output common mode 9.6 mV high at ff (7.7 mV at tt)
-     - ``ota1_ac --schematic`` at ff_1p32v_125c and tt
-   * - XMNB2 at 51 um
-     - 2.8 mV high at ff, 6.1 mV at ss, 1.08 V, -40 C
-     - ``ota1_ac --schematic`` at ff_1p32v_125c and ss_1p08v_m40c
-   * - XMNB2 at 51.5 um (kept)
-     - 0.5 mV high at tt, 4.3 mV at ss; 65.2 dB and 74.5 deg at ss
-     - ``ota1_ac --schematic`` at tt and ss_1p08v_m40c
-   * - Settling, schematic
-     - 0.055% at ss (first cut 0.058%)
-     - ``int1_step --schematic`` at ss_1p08v_m40c
-   * - Settling and noise, drawn core
-     - 0.095% at ss (first cut 0.038%); 73.8 dB at ff
-     - ``int1_step`` and ``int1_noise`` on the extraction
-   * - Zero resistors 25% higher, or 22% lower
-     - 0.21% or 0.92% at ss
-     - the extracted ``int1_step`` deck by hand
-   * - Cc1 at 3.5 pF (kept)
-     - 0.030% at ss by hand, 0.029% in ``int1_step``; 73.9 dB at ff
-     - ``int1_step`` and ``int1_noise`` on the extraction
-   * - Steady common modes
-     - cm_error 15.2 mV at tt, 11.8 mV at ss, 10.7 mV at ff, all on x2
-     - ``cm_recovery`` on the extraction
-   * - 2 pF from vbp to vdd and from vbn to vss at OTA1's taps (kept)
-     - cm_error 4.9 mV at tt, 3.7 mV at ss, 4.2 mV at ff; bias start-up 1.44 us at ss (limit 2 us)
-     - ``cm_recovery`` on the extraction, ``bias_startup``
-   * - Headroom at ss
-     - fold cascodes 40 mV and MNCC 61 mV into triode; 65.2 dB
-     - ``ota1_headroom --schematic``, ``ota1_ac``
-   * - XMNB at 14 um, or 25 um
-     - least margin 16 mV at ss and 18 mV at ff, 73.4 dB at ss; or 59 mV at ss but -21 mV at ff
-     - ``ota1_headroom --schematic``, ``ota1_ac --schematic`` at ss_1p08v_m40c
-   * - XMNB at 14 um, steady common modes
-     - cm_error 12.0 mV at ff on x1 (5.9 mV at tt, 3.6 mV at ss), so XMNB went back to 4 um
-     - ``cm_recovery`` on the extraction
-
-The resized integrator's rows, each run once with ``signoff sim`` (``signoff/ravix.toml`` unless named), the
-first integrator on its extraction except at the crossings, where the configuration takes its schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row (limit)
-     - tt
-     - ss, 1.08 V, -40 C
-     - ff, 1.32 V, 125 C
-     - Bench
-   * - ``ota1_dc_gain`` (60 dB)
-     - 71.8 dB
-     - 65.2 dB
-     - 68.3 dB
-     - ``ota1_ac``
-   * - ``int1_pm`` (55 deg)
-     - 74.1 deg
-     - 75.6 deg
-     - 73.0 deg
-     - ``ota1_ac``
-   * - ``ota1_cm_pm`` (45 deg)
-     - 51.0 deg
-     - 50.8 deg
-     - 50.4 deg
-     - ``ota1_ac``
-   * - ``ota1_swing_gain`` (45 dB)
-     - 63.8 dB
-     - 64.4 dB
-     - 51.9 dB
-     - ``ota1_ac``
-   * - ``int1_settling`` (0.1%)
-     - 0.0020%
-     - 0.0054%
-     - 0.0087%
-     - ``int1_step``
-   * - ``int1_noise_snr`` (73.4 dB)
-     - 75.5 dB
-     - 77.0 dB
-     - 73.9 dB
-     - ``int1_noise``
-   * - ``cm_recovery`` (400 ns), ``cm_error`` (10 mV)
-     - 200 ns, 4.9 mV
-     - 150 ns, 3.7 mV
-     - 250 ns, 4.2 mV
-     - ``cm_recovery``
-   * - ``switch_ron`` (1)
-     - 0.46
-     - 0.61
-     - 0.52
-     - ``switches``
-   * - ``int1_offset`` (0.5 %FS, 20 seeds)
-     - 0.41 %FS
-     - not run
-     - not run
-     - ``offsets``
-   * - ``bias_startup`` (2 us)
-     -
-     - 1.44 us
-     -
-     - ``bias_startup``
-
-At the crossings (``signoff/crossings.toml``, schematic) ``int1_step`` gives 0.047% at ss, 1.08 V, 125 C and
-0.0046% at ff, 1.08 V, 125 C (``int1_settling_hot_low``, 0.1%), and ``cm_recovery`` returns within 200 and 250 ns but leaves the steady common modes
-13.6 mV (x1) and 12.3 mV (x2) off at ss, 1.08 V, 125 C and 16.0 mV and 17.3 mV at ff, 1.08 V, 125 C
-(``cm_error_hot_low``, 10 mV, still missed; the first cut gave 15.0 and 16.7 mV on x1).
-
-The design failures note the settling, common-mode and headroom cases. OTA1 and its local bias take 2.5 times
-the first cut's current: ``ota1_ac`` draws 1.91 mA against 0.78 mA at tt on the schematic (bench bias cell
-included), 1.36 mW more at 1.2 V. The converter's 1.44 mW at tt becomes about 2.8 mW, inside the 3.5 mW of the
-specification. That is an estimate from the block current, since the converter was not rerun.
-
-The DAC charge per cycle grows by the same factor. Behind the converter's 100 ohm, a kick of up to Cs1 x 0.3 V
-(1.5 pC, one side onto its reference) on 59 pF sags the reference by about 23 mV, where the first cut's sagged
-9 mV, and it recovers with about 6 ns, to about 0.5 mV (0.17% of VR) at the end of a 23 ns phase, where the first
-cut left about 0.2 mV. More decoupling would not help, because the part of the sag left at the end of the phase,
-q/C exp(-T/RC), grows with C as long as RC is shorter than the phase, and a longer RC is the averaging that DR-12
-rules out. The decoupling therefore stays at 59 pF, and the references' error belongs to the model's block run of
-the references.
+The whole converter on it (``signoff sim signoff/ravix.toml converter``, comparators of the first cut) gave
+0.98 %FS at tt, +0.5 FS and 0.47 %FS at ff, 1.32 V, 125 C, -0.5 FS, both errors positive, against 0.04 and
+0.27 %FS with the first cut, at 2.83 mW (tt) and 5.38 mW (ff). The tt figure sits at the 1 %FS of ``dc_error``
+with no margin for the other corners and levels, and the model, which carries the references' drop and the
+integrator's offset from block runs, put the same input at -0.02 %FS (``model_agreement`` 1.08 %FS). The
+references' draw grew with Cs1 (refp 13.9 uA at tt, a 1.4 mV drop behind the bench's 100 ohm), but a drop of VR
+makes the error follow the sign of the input, and both runs moved up, so the larger part acts as an offset
+whose cause was not found in the time we had. The cells and the drawn core therefore stay at the first cut's
+sizes, and ``int1_noise_snr`` stays missed at 69.9 dB (ff).
 
 First-integrator noise
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -613,11 +461,8 @@ cell's rppd, and a hand run of one rppd (1 um by 5 um) on 2 pF at tt gave 2.06e-
 
 At ff, 1.32 V, 125 C the sampling phase gives 6.0e-9 V^2 (2kT/Cs1 with the bcs capacitors) and the integration
 phase 28.0e-9 V^2, most of it OTA1's input pair, fold sinks and CMFB share devices over a closed-loop bandwidth
-of about 100 MHz. The plan's line assumed that OTA1 adds at most half of kT/C; it adds 4.7 times as much. The
-resized integrator's extraction gives 2.3e-9 V^2 in the sampling phase, 9.6e-9 V^2 in the integration phase and
-0.08e-9 V^2 of flicker noise there. Each run costs about 0.1 to 0.4 core-minute. The bench's charge probe names
-the nets of the flat extraction (``xint1.xsc_tsp``), so it runs on the extraction only: with ``--schematic``
-ngspice makes those names new floating nodes and the operating point fails.
+of about 100 MHz. The plan's line assumed that OTA1 adds at most half of kT/C; it adds 4.7 times as much. Each run
+costs about 0.1 core-minute.
 
 Distortion and leak from the gain curve
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,10 +21,9 @@ Floorplan
 ~~~~~~~~~
 
 Each leaf is a stack of rows. A transistor row has its gate buses below the devices and its source and drain
-buses above them, all in Metal2. Every finger's Metal1 strip rises to its own net's bus. A row has two tap strips
-with a supply bus on each, one at the top and one below the gate buses, so fingers of up to about 25 um keep every
-part of their active area within 20 um of a tap (LU.a, LU.b). PMOS rows have their own NWell, and the input pair
-has a well of its own tied to tail.
+buses above them, all in Metal2. Every finger's Metal1 strip rises to its own net's bus, and the supply bus lies
+on a tap strip at the top of the row, so no N+ or P+ active is more than 20 um from a tap. PMOS rows have their own
+NWell, and the input pair has a well of its own tied to tail.
 
 Ports leave each cell on Metal3 trunks right of the rows, which end at the cell's edge where they are labelled. In
 the OTA an inner net's trunk stands over the rows, between its own connections. A first cut that took every net to
@@ -45,45 +44,35 @@ The OTA rows, from the pins up:
      - XM3, XM4, XMNB2, XMNBS
    * - output sinks, two rows
      - XM7, XM8
-   * - cascodes
-     - XM3C, XM4C, XMNCC
-   * - zero resistors and bias
-     - XMNB, XMNP2, XRZP, XRZN
-   * - PMOS loads and bias
-     - XMT, XMPP2, XMTP, XMTN, XMPB2, XMPB
-   * - output drivers
-     - XM5, XM6
-   * - CMFB, PMOS
-     - XMSP, XMSN, XMPD, XMPR
-   * - CMFB control and its replica
-     - XMNC, XMNR
-   * - CMFB switches
-     - XML, XS1 to XS8, XDC
+   * - cascodes and zero resistors
+     - XM3C, XM4C, XMNB, XMNP2, XRZP, XRZN
+   * - PMOS loads, output drivers and bias
+     - XMT, XM5, XM6, XMTP, XMTN, XMPB2, XMPB, XMPP2
+   * - CMFB, PMOS and NMOS
+     - XMSP, XMSN, XMPD, XMPR, XMNC, XMNCC, XMNR, XML, XS1 to XS8, XDC
    * - capacitors
-     - XCCP, XCCN, XCSP, XCSN, XCRP, XCRN, XCBP, XCBN
+     - XCCP, XCCN, XCSP, XCSN, XCRP, XCRN
 
 ``ravix_sc1`` holds the unit capacitor array at the bottom, its ten switches in one row above it and the two
-``sg13g2_and2_2`` gates at the top. The switches are drawn in fingers of 10 um, where the schematic gives one.
+``sg13g2_and2_2`` gates at the top. The switches are drawn in fingers of 4 um, where the schematic gives one.
 
 Matching
 ~~~~~~~~
 
-- The input pair is interdigitated as ABBAABBA in units of 4 fingers of 25 um.
+- The input pair is interdigitated as ABBAABBA in units of 4 fingers of 10 um.
 - The fold sinks (XM3, XM4) and output sinks (XM7, XM8) are cross-coupled over two rows (AB above BA), in units of
-  7 fingers of 24.3 um and 10 fingers of 25 um, with one finger of their reference XMNB2 in each fold row. XM5 and
-  XM6 are ABBA in units of 6 fingers of 25 um, the CMFB pair XMSP and XMSN ABBA in units of 2 fingers of 10 um, and
-  MNC and its replica MNR ABBA in units of 2 fingers of 25 um.
-- A mirror's fingers are as wide as its reference's: the vn2 sinks (XM3, XM4, XM7, XM8) about 25 um like XMNB2,
-  the tail XMT 15 um like XMPP2, the CMFB pair 10 um like XMPD, and XMNC 25 um like its replica XMNR. In the kit's
+  7 fingers of 9.7 um and 10 fingers of 10 um. XM5 and XM6 are ABBA in units of 8 fingers of 7.5 um, and the CMFB
+  pair XMSP and XMSN ABBA in units of 2 fingers of 4 um.
+- A mirror's fingers are as wide as its reference's: the vn2 sinks (XM3, XM4, XM7, XM8) about 10 um like XMNB2,
+  the tail XMT 6 um like XMPP2, the CMFB pair 4 um like XMPD, and XMNC like its replica XMNR (5 um). In the kit's
   model the threshold depends on finger width, so a mirror drawn in wider fingers than its reference carries a
-  different ratio (design failures, Finger width and mirror ratio). The devices that mirror the bias cell (XMPB2,
-  XMPR, XMTP, XMTN, XMNP2) keep its 4 um and 2 um fingers.
-- The two taps of every row allow fingers of 25 um. Only the row of CMFB switches, which carries the most nets,
-  would not hold them, and it holds none.
-- The 56 unit capacitors (20.41 um squares, 0.625 pF) form an 8 by 7 common-centroid array. Its last four rows are
-  the first four turned by 180 degrees, so every group has its centroid at the centre of the array. A ring of 34
-  dummies with both plates on vss surrounds it. LVS drops the dummies as shorted devices, and they stay in the
-  extracted netlist as capacitors from vss to vss.
+  different ratio (doc/design_failures.rst, Finger width and mirror ratio).
+- Fingers are at most 10 um wide where a row carries few nets and 5 to 6 um where it carries many, so that every
+  part of the active area lies within 20 um of its row's tap (LU.a, LU.b).
+- The 28 unit capacitors (18.2 um squares) form a 4 by 7 common-centroid array. Its last two rows are the first two
+  turned by 180 degrees, so every group has its centroid at the centre of the array. A ring of 26 dummies with both
+  plates on vss surrounds it. LVS drops the dummies as shorted devices, and they stay in the extracted netlist as
+  capacitors from vss to vss.
 - Under each row of capacitors the buses are ordered so that each summing node lies beside its own side's nets,
   where coupling only adds to its own capacitors.
 
@@ -104,34 +93,6 @@ Matching
      - S+
      - I+
      - I-
-   * - I+
-     - I-
-     - S+
-     - I+
-     - S-
-     - I-
-     - I+
-   * - I-
-     - I+
-     - S-
-     - I-
-     - S+
-     - I+
-     - I-
-   * - I-
-     - I+
-     - S+
-     - I-
-     - S-
-     - I+
-     - I-
-   * - I+
-     - I-
-     - S-
-     - I+
-     - S+
-     - I-
-     - I+
    * - I-
      - I+
      - S+
@@ -152,7 +113,7 @@ Results
 
 ``signoff/int1.toml`` (kind analog, its own three corners) holds ``ravix_int1`` to the kit's DRC deck, LVS and one
 row on the extracted integrator alone, the settling step of ``benches/int1_drawn_step.sp``. Its figures, from
-``signoff run signoff/int1.toml`` on the resized integrator:
+``signoff run signoff/int1.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -162,24 +123,22 @@ row on the extracted integrator alone, the settling step of ``benches/int1_drawn
    * - DRC (kit's KLayout deck, density and antenna rules not run)
      - 0 errors
    * - LVS
-     - 125 devices and 18 ports match
+     - 95 devices and 18 ports match
    * - Area
-     - 294 um x 978 um (2.87e5 um2), the OTA 270 um x 489 um and the switched-capacitor cell 264 um x 470 um
-   * - Extracted transistors of ``ravix_ota1``
-     - 201 (208 before the resize)
+     - 274 um x 514 um (1.41e5 um2)
    * - Settling error 20 ns into p2, extracted, tt / ss_1p08v_m40c / ff_1p32v_125c
-     - 0.0019 / 0.0056 / 0.0089 %
+     - 0.0029 / 0.038 / 0.0039 %
    * - Planted fault ``cap_wrong_plate`` (one Ci1 unit with its plates exchanged)
      - caught by LVS
-   * - Time of the whole run
-     - 332 s, 524 s of CPU (``-j 2``, with other runs sharing the machine)
+   * - Time of the whole run (``-j 2``)
+     - 356 s, 581 s of CPU
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The extraction of ``ravix_int1`` (capacitance only) gives these totals, coupling to every other net included, from
-the extraction that ``signoff run signoff/int1.toml`` writes. The last column is what the assembly adds to the extractions of the two
-leaves, which is what a bench that places the leaves apart must add.
+The extraction of ``ravix_int1`` (``signoff extract``, capacitance only) gives these totals, coupling to every
+other net included. The last column is what the assembly adds to the extractions of the two leaves, which is what a
+bench that places the leaves apart must add.
 
 .. list-table::
    :header-rows: 1
@@ -189,32 +148,34 @@ leaves, which is what a bench that places the leaves apart must add.
      - of which to vss (fF)
      - added by the assembly (fF)
    * - gp
-     - 403
-     - 190
+     - 208
+     - 99
      - 5
    * - gn
-     - 438
-     - 225
+     - 233
+     - 121
      - 7
    * - outp
-     - 646
-     - 355
+     - 306
+     - 166
      - 4
    * - outn
-     - 655
-     - 381
+     - 332
+     - 190
      - 9
 
-The assembly adds what it added before the resize, so the wiring loads of ``ota1_ac`` (5, 7, 4.4 and 9.4 fF) stay.
-Most of the summing nodes' capacitance lies in the leaf ``ravix_sc1``, in the Metal2 buses between the rows of
-capacitors and in their trunks. The trunks of gp and gn stand side by side with vss between them, so that their
-buses are equally long. Note that gn still carries 35 fF more than gp, and the cause has not been traced.
+The estimates in the level netlist were 30 fF on each summing node and 40 fF on each output. Most of the summing
+nodes' capacitance lies in the leaf ``ravix_sc1``, in the Metal2 buses between the rows of capacitors and in their
+trunks. The trunks of gp and gn stand side by side with vss between them, so that their buses are equally long.
+Note that gn still carries 25 fF more than gp, and the cause has not been traced.
 
 Loop figures on the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``ota1_ac`` places the extractions of the two leaves with its loop break between them and adds the wiring of the
-assembly above (``signoff sim signoff/ravix.toml ota1_ac --corner C``):
+``ota1_ac`` was run once at each corner with ``signoff sim`` on a trial configuration that gives ``ravix_int1``,
+``ravix_ota1`` and ``ravix_sc1`` their layout keys, so that the deck's two leaves are their own extractions. Its
+device headroom lines were left out, since extraction renumbers the devices, and the wiring that the assembly adds
+(last column above) stood in for the estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -224,18 +185,27 @@ assembly above (``signoff sim signoff/ravix.toml ota1_ac --corner C``):
      - Loop phase margin (deg)
      - CM phase margin, p2 / p1 (deg)
    * - tt
-     - 71.8
-     - 74.1
-     - 51.5 / 51.0
+     - 71.6
+     - 70.1
+     - 49.5 / 47.5
    * - ss_1p08v_m40c
-     - 65.2
-     - 75.6
-     - 51.5 / 50.8
+     - 72.9
+     - 73.2
+     - 50.4 / 47.4
    * - ff_1p32v_125c
-     - 68.3
-     - 73.0
-     - 51.2 / 50.4
+     - 66.3
+     - 68.6
+     - 48.2 / 46.6
+
+The same deck on the schematics (``--schematic``) gives 74.7 degrees of loop margin and 52.5 / 51.2 degrees of
+common-mode margin at tt, so the layout costs about 5 degrees of loop margin and 3 to 4 degrees of common-mode
+margin. With the extracted wiring capacitance of both leaves removed by hand, the extraction gives 78.2 and
+52.6 / 52.2 degrees, so the loss is in the wiring.
+
+Note that the p1 common-mode margin depends strongly on the loads at the leaves' boundary. With the estimated wire
+loads of the schematic deck (30 fF on gp and gn, 40 fF on outp and outn) the schematic gives 71.4 degrees in p1,
+with its crossover at 10.5 MHz, while with the 4 to 9 fF above it gives 51.2 degrees at 31 MHz.
 
 With the Miller capacitors typed at a quarter of their value in the schematic and the layout script together
-(planted fault ``miller_quarter``), the redrawn extraction gives a loop phase margin of 12.7 degrees
-at ff, 1.32 V, 125 C (``ota1_ac`` by hand on a patched copy, one corner; the common-mode margin falls to 3.0 degrees).
+(planted fault ``miller_quarter``, run as a [[fault]] of the trial configuration), the redrawn extraction gives a
+loop phase margin of 12.1, 17.1 and 9.9 degrees at tt, ss and ff.

@@ -5,79 +5,75 @@ import klayout.db as db
 # Device, length, total width, fingers and nets, as in the schematics. Nets are d g s b for MOS,
 # top bottom for capacitors and the two ends for resistors.
 OTA1 = {
-    "XMT": ("pmos", "2u", "240u", 16, "tail vp2 vdd vdd"),
-    "XM1": ("pmos", "0.5u", "400u", 16, "fp inp tail tail"),
-    "XM2": ("pmos", "0.5u", "400u", 16, "fn inn tail tail"),
-    "XM3": ("nmos", "2u", "340u", 14, "fp vn2 vss vss"),
-    "XM4": ("nmos", "2u", "340u", 14, "fn vn2 vss vss"),
-    "XM3C": ("nmos", "1u", "50u", 2, "xp vnc fp vss"),
-    "XM4C": ("nmos", "1u", "50u", 2, "xn vnc fn vss"),
-    "XMTP": ("pmos", "1u", "8u", 2, "xp vbp vdd vdd"),
-    "XMTN": ("pmos", "1u", "8u", 2, "xn vbp vdd vdd"),
-    "XMSP": ("pmos", "1u", "40u", 4, "xp cmp vdd vdd"),
-    "XMSN": ("pmos", "1u", "40u", 4, "xn cmp vdd vdd"),
-    "XM5": ("pmos", "0.5u", "300u", 12, "outp xp vdd vdd"),
-    "XM6": ("pmos", "0.5u", "300u", 12, "outn xn vdd vdd"),
-    "XM7": ("nmos", "2u", "500u", 20, "outp vn2 vss vss"),
-    "XM8": ("nmos", "2u", "500u", 20, "outn vn2 vss vss"),
-    "XRZP": ("rppd", "5u", "2.5u", 1, "xp zp"),
-    "XRZN": ("rppd", "5u", "2.5u", 1, "xn zn"),
-    "XCCP": ("cmim", "48.3u", "48.3u", 1, "zp outp"),
-    "XCCN": ("cmim", "48.3u", "48.3u", 1, "zn outn"),
-    "XMPB2": ("pmos", "1u", "20u", 5, "vn2 vbp vdd vdd"),
-    "XMNB2": ("nmos", "2u", "51.5u", 2, "vn2 vn2 vss vss"),
+    "XMT": ("pmos", "2u", "96u", 16, "tail vp2 vdd vdd"),
+    "XM1": ("pmos", "0.5u", "160u", 16, "fp inp tail tail"),
+    "XM2": ("pmos", "0.5u", "160u", 16, "fn inn tail tail"),
+    "XM3": ("nmos", "2u", "136u", 14, "fp vn2 vss vss"),
+    "XM4": ("nmos", "2u", "136u", 14, "fn vn2 vss vss"),
+    "XM3C": ("nmos", "1u", "20u", 4, "xp vnc fp vss"),
+    "XM4C": ("nmos", "1u", "20u", 4, "xn vnc fn vss"),
+    "XMTP": ("pmos", "1u", "4u", 1, "xp vbp vdd vdd"),
+    "XMTN": ("pmos", "1u", "4u", 1, "xn vbp vdd vdd"),
+    "XMSP": ("pmos", "1u", "16u", 4, "xp cmp vdd vdd"),
+    "XMSN": ("pmos", "1u", "16u", 4, "xn cmp vdd vdd"),
+    "XM5": ("pmos", "0.5u", "120u", 16, "outp xp vdd vdd"),
+    "XM6": ("pmos", "0.5u", "120u", 16, "outn xn vdd vdd"),
+    "XM7": ("nmos", "2u", "200u", 20, "outp vn2 vss vss"),
+    "XM8": ("nmos", "2u", "200u", 20, "outn vn2 vss vss"),
+    "XRZP": ("rppd", "5u", "1u", 1, "xp zp"),
+    "XRZN": ("rppd", "5u", "1u", 1, "xn zn"),
+    "XCCP": ("cmim", "29.44u", "29.44u", 1, "zp outp"),
+    "XCCN": ("cmim", "29.44u", "29.44u", 1, "zn outn"),
+    "XMPB2": ("pmos", "1u", "4u", 1, "vn2 vbp vdd vdd"),
+    "XMNB2": ("nmos", "2u", "10u", 1, "vn2 vn2 vss vss"),
     "XMPB": ("pmos", "1u", "4u", 1, "vnc vbp vdd vdd"),
     "XMNB": ("nmos", "1u", "4u", 1, "vnc vnc nb vss"),
     "XMNBS": ("nmos", "2u", "8u", 2, "nb nb vss vss"),
-    "XMPR": ("pmos", "1u", "20u", 5, "vcmr vbp vdd vdd"),
-    "XMNR": ("nmos", "2u", "100u", 4, "vcmr vcmr vss vss"),
-    "XMNP2": ("nmos", "1u", "10u", 5, "vp2 vbn vss vss"),
-    "XMPP2": ("pmos", "2u", "30u", 2, "vp2 vp2 vdd vdd"),
-    "XMNC": ("nmos", "2u", "100u", 4, "cn ctrl vss vss"),
-    "XMNCC": ("nmos", "1u", "50u", 2, "cmp vnc cn vss"),
-    "XMPD": ("pmos", "1u", "20u", 2, "cmp cmp vdd vdd"),
+    "XMPR": ("pmos", "1u", "8u", 2, "vcmr vbp vdd vdd"),
+    "XMNR": ("nmos", "2u", "40u", 8, "vcmr vcmr vss vss"),
+    "XMNP2": ("nmos", "1u", "2u", 1, "vp2 vbn vss vss"),
+    "XMPP2": ("pmos", "2u", "6u", 1, "vp2 vp2 vdd vdd"),
+    "XMNC": ("nmos", "2u", "40u", 8, "cn ctrl vss vss"),
+    "XMNCC": ("nmos", "1u", "20u", 4, "cmp vnc cn vss"),
+    "XMPD": ("pmos", "1u", "8u", 2, "cmp cmp vdd vdd"),
     "XML": ("nmos", "20u", "0.15u", 1, "ctrl vnc vcmr vss"),
-    "XCBP": ("cmim", "36.5u", "36.5u", 1, "vbp vdd"),
-    "XCBN": ("cmim", "36.5u", "36.5u", 1, "vbn vss"),
-    "XCSP": ("cmim", "12.91u", "12.91u", 1, "outp ctrl"),
-    "XCSN": ("cmim", "12.91u", "12.91u", 1, "outn ctrl"),
-    "XCRP": ("cmim", "12.91u", "12.91u", 1, "tp bp"),
-    "XCRN": ("cmim", "12.91u", "12.91u", 1, "tn bn"),
-    "XS1": ("nmos", "0.5u", "5u", 1, "tp p1 outp vss"),
-    "XS2": ("nmos", "0.5u", "1u", 1, "bp p1 ctrl vss"),
-    "XS3": ("nmos", "0.5u", "5u", 1, "tn p1 outn vss"),
-    "XS4": ("nmos", "0.5u", "1u", 1, "bn p1 ctrl vss"),
-    "XS5": ("nmos", "0.5u", "5u", 1, "tp p2 vocm vss"),
-    "XS6": ("nmos", "0.5u", "1u", 1, "bp p2 vcmr vss"),
-    "XS7": ("nmos", "0.5u", "5u", 1, "tn p2 vocm vss"),
-    "XS8": ("nmos", "0.5u", "1u", 1, "bn p2 vcmr vss"),
-    "XDC": ("nmos", "0.5u", "2u", 1, "ctrl p2 ctrl vss"),
+    "XCSP": ("cmim", "8.165u", "8.165u", 1, "outp ctrl"),
+    "XCSN": ("cmim", "8.165u", "8.165u", 1, "outn ctrl"),
+    "XCRP": ("cmim", "8.165u", "8.165u", 1, "tp bp"),
+    "XCRN": ("cmim", "8.165u", "8.165u", 1, "tn bn"),
+    "XS1": ("nmos", "0.5u", "2u", 1, "tp p1 outp vss"),
+    "XS2": ("nmos", "0.5u", "0.4u", 1, "bp p1 ctrl vss"),
+    "XS3": ("nmos", "0.5u", "2u", 1, "tn p1 outn vss"),
+    "XS4": ("nmos", "0.5u", "0.4u", 1, "bn p1 ctrl vss"),
+    "XS5": ("nmos", "0.5u", "2u", 1, "tp p2 vocm vss"),
+    "XS6": ("nmos", "0.5u", "0.4u", 1, "bp p2 vcmr vss"),
+    "XS7": ("nmos", "0.5u", "2u", 1, "tn p2 vocm vss"),
+    "XS8": ("nmos", "0.5u", "0.4u", 1, "bn p2 vcmr vss"),
+    "XDC": ("nmos", "0.5u", "0.8u", 1, "ctrl p2 ctrl vss"),
 }
 
-UNIT_CAP = "20.41u"
+UNIT_CAP = "18.2u"
 SC1 = {
-    # The switches are drawn in fingers of 10 um, where the schematic gives one.
-    "XS1P": ("nmos", "0.5u", "30u", 3, "tsp p1 vicm vss"),
-    "XS1N": ("nmos", "0.5u", "30u", 3, "tsn p1 vicm vss"),
-    "XS2P": ("nmos", "0.5u", "40u", 4, "bsp p1d vinp vss"),
-    "XS2N": ("nmos", "0.5u", "40u", 4, "bsn p1d vinn vss"),
-    "XS3P": ("nmos", "0.5u", "60u", 6, "tsp p2 gn vss"),
-    "XS3N": ("nmos", "0.5u", "60u", 6, "tsn p2 gp vss"),
-    "XS4P": ("nmos", "0.5u", "60u", 6, "bsp selp refp vss"),
-    "XS4N": ("nmos", "0.5u", "40u", 4, "bsn selp refn vss"),
-    "XS5P": ("nmos", "0.5u", "40u", 4, "bsp seln refn vss"),
-    "XS5N": ("nmos", "0.5u", "60u", 6, "bsn seln refp vss"),
+    # The switches are drawn in fingers of 4 um, where the schematic gives one.
+    "XS1P": ("nmos", "0.5u", "12u", 3, "tsp p1 vicm vss"),
+    "XS1N": ("nmos", "0.5u", "12u", 3, "tsn p1 vicm vss"),
+    "XS2P": ("nmos", "0.5u", "16u", 4, "bsp p1d vinp vss"),
+    "XS2N": ("nmos", "0.5u", "16u", 4, "bsn p1d vinn vss"),
+    "XS3P": ("nmos", "0.5u", "24u", 6, "tsp p2 gn vss"),
+    "XS3N": ("nmos", "0.5u", "24u", 6, "tsn p2 gp vss"),
+    "XS4P": ("nmos", "0.5u", "24u", 6, "bsp selp refp vss"),
+    "XS4N": ("nmos", "0.5u", "16u", 4, "bsn selp refn vss"),
+    "XS5P": ("nmos", "0.5u", "16u", 4, "bsp seln refn vss"),
+    "XS5N": ("nmos", "0.5u", "24u", 6, "bsn seln refp vss"),
     "XAP": ("sg13g2_and2_2", "", "", 1, "selp v1 p2d"),
     "XAN": ("sg13g2_and2_2", "", "", 1, "seln v1b p2d"),
 }
 UNIT_NETS = {"CSP": "tsp bsp", "CSN": "tsn bsn", "CIP": "gn outp", "CIN": "gp outn", "DUM": "vss vss"}
 
-# Common-centroid array of the unit capacitors: rows 4 to 7 are rows 3 to 0 turned by 180
+# Common-centroid array of the unit capacitors: rows 2 and 3 are rows 1 and 0 turned by 180
 # degrees, so every group has its centroid at the centre. A ring of DUM units, both plates on
 # vss, surrounds it.
 ARRAY_HALF = ["CIP CIN CSP CIP CSN CIN CIP",
-              "CIN CIP CSN CIN CSP CIP CIN",
-              "CIP CIN CSP CIP CSN CIN CIP",
               "CIN CIP CSN CIN CSP CIP CIN"]
 
 OTA1_PORTS = "vdd vss inp inn outp outn vocm vbn vbp p1 p2"
@@ -170,13 +166,9 @@ class Block:
     # MOS ROW
     # Gate buses run below the devices and source/drain buses above, in Metal2. Every finger's
     # Metal1 strip rises to its own net's bus; the supply bus lies on the tap strip at the top.
-    # A second tap strip below the gate buses keeps fingers of up to about 25 um within the 20 um
-    # of LU.a and LU.b from a tap.
     def mos_row(self, table, units, kind, supply):
         placed = []
         x = 1.0
-        low_tap_y = self.y + 0.5
-        self.y += 1.5
         for name, fingers in units:
             device, length, width, ng, nets = table[name]
             finger = um(width) / ng
@@ -241,22 +233,21 @@ class Block:
                 self.via("via1", tx, sd_y[net], "m1", "m2")
                 self.connect(net, sd_y[net], tx)
 
-        # Tap strips under the supply buses, with a via every 4 um
-        for y in (low_tap_y, tap_y):
-            self.box("activ", 0.5, y - 0.4, row_end, y + 0.4)
-            for k in range(int((row_end - 0.8) / 0.36)):
-                cx = 0.78 + k * 0.36
-                self.box("cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
-            self.box("m1", 0.5, y - 0.4, row_end, y + 0.4)
-            for k in range(int((row_end - 1.0) / 4.0) + 1):
-                cx = 1.0 + k * 4.0
-                self.via("via1", cx, y, "m1", "m2")
-            self.connect(supply, y, 1.0)
-            self.connect(supply, y, row_end - 1.0)
-            if kind != "pmos":
-                self.box("psd", 0.4, y - 0.5, row_end + 0.1, y + 0.5)
+        # Tap strip under the supply bus, with a via every 4 um
+        self.box("activ", 0.5, tap_y - 0.4, row_end, tap_y + 0.4)
+        for k in range(int((row_end - 0.8) / 0.36)):
+            cx = 0.78 + k * 0.36
+            self.box("cont", cx - 0.08, tap_y - 0.08, cx + 0.08, tap_y + 0.08)
+        self.box("m1", 0.5, tap_y - 0.4, row_end, tap_y + 0.4)
+        for k in range(int((row_end - 1.0) / 4.0) + 1):
+            cx = 1.0 + k * 4.0
+            self.via("via1", cx, tap_y, "m1", "m2")
+        self.connect(supply, tap_y, 1.0)
+        self.connect(supply, tap_y, row_end - 1.0)
         if kind == "pmos":
-            self.box("nwell", -0.5, low_tap_y - 1.0, row_end + 1.5, tap_y + 1.0)
+            self.box("nwell", -0.5, base - 1.2, row_end + 1.5, tap_y + 1.0)
+        else:
+            self.box("psd", 0.4, tap_y - 0.5, row_end + 0.1, tap_y + 0.5)
         self.width = max(self.width, row_end + 1.5)
         self.y = tap_y + 1.0 + 1.5
 
@@ -391,34 +382,28 @@ def draw_ota(layout):
     block.mos_row(t, [("XM1", 4), ("XM2", 4), ("XM2", 4), ("XM1", 4),
                       ("XM2", 4), ("XM1", 4), ("XM1", 4), ("XM2", 4)], "pmos", "tail")
 
-    # Fold sinks, cross-coupled over two rows, one finger of their reference in each
+    # Fold sinks, cross-coupled over two rows
     block.mos_row(t, [("XM3", 7), ("XM4", 7), ("XMNB2", 1)], "nmos", "vss")
-    block.mos_row(t, [("XM4", 7), ("XM3", 7), ("XMNB2", 1), ("XMNBS", 2)], "nmos", "vss")
+    block.mos_row(t, [("XM4", 7), ("XM3", 7), ("XMNBS", 2)], "nmos", "vss")
 
     # Output sinks, cross-coupled over two rows
     block.mos_row(t, [("XM7", 10), ("XM8", 10)], "nmos", "vss")
     block.mos_row(t, [("XM8", 10), ("XM7", 10)], "nmos", "vss")
 
-    # Cascodes
-    block.mos_row(t, [("XM3C", 1), ("XM4C", 1), ("XM4C", 1), ("XM3C", 1), ("XMNCC", 2)], "nmos", "vss")
+    # Cascodes, zero resistors and bias
+    block.mos_row(t, [("XM3C", 4), ("XM4C", 4), ("XMNB", 1), ("XMNP2", 1), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
 
-    # Zero resistors and bias
-    block.mos_row(t, [("XMNB", 1), ("XMNP2", 5), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
-
-    # PMOS loads and bias
-    block.mos_row(t, [("XMT", 16), ("XMPP2", 2), ("XMTP", 2), ("XMTN", 2), ("XMPB2", 5), ("XMPB", 1)],
-                  "pmos", "vdd")
-
-    # Output drivers
-    block.mos_row(t, [("XM5", 6), ("XM6", 6), ("XM6", 6), ("XM5", 6)], "pmos", "vdd")
+    # PMOS loads, output drivers and bias
+    block.mos_row(t, [("XMT", 16), ("XM5", 8), ("XM6", 8), ("XM6", 8), ("XM5", 8),
+                      ("XMTP", 1), ("XMTN", 1), ("XMPB2", 1), ("XMPB", 1), ("XMPP2", 1)], "pmos", "vdd")
 
     # CMFB
-    block.mos_row(t, [("XMSP", 2), ("XMSN", 2), ("XMSN", 2), ("XMSP", 2), ("XMPD", 2), ("XMPR", 5)], "pmos", "vdd")
-    block.mos_row(t, [("XMNC", 2), ("XMNR", 2), ("XMNR", 2), ("XMNC", 2)], "nmos", "vss")
-    block.mos_row(t, [("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)] + [("XDC", 1)], "nmos", "vss")
+    block.mos_row(t, [("XMSP", 2), ("XMSN", 2), ("XMSN", 2), ("XMSP", 2), ("XMPD", 2), ("XMPR", 2)], "pmos", "vdd")
+    block.mos_row(t, [("XMNC", 8), ("XMNR", 8), ("XMNCC", 4), ("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)]
+                  + [("XDC", 1)], "nmos", "vss")
 
-    # Miller, CMFB and bias decoupling capacitors
-    block.cap_row([(n, t[n][1], *t[n][4].split()) for n in ("XCCP", "XCCN", "XCSP", "XCSN", "XCRP", "XCRN", "XCBP", "XCBN")])
+    # Miller and CMFB capacitors
+    block.cap_row([(n, t[n][1], *t[n][4].split()) for n in ("XCCP", "XCCN", "XCSP", "XCSN", "XCRP", "XCRN")])
     block.trunks(-3.0, OTA1_PORTS.split(), OTA1_PROBES.split())
     check_fingers(block, OTA1)
     return block
