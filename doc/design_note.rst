@@ -1158,6 +1158,14 @@ A converter run therefore stays at about three times the 10 core-minutes of the 
 The remaining levers are fewer device evaluations (the extracted first OTA is 208 of the deck's 650 transistors)
 and fewer events a cycle.
 
+In the CI run of commit acab118 (clock generator with MOS delay capacitors, comparators with the preamplifier),
+eight of the nine converter runs got through at the first setting, in 2139 to 2266 CPU seconds each with ten
+jobs on eight cores. The run at ss, 1.08 V, -40 C and -0.5 FS stopped at every setting: at 0.040 us (xtrtol 35),
+2.090 us (xtrtol 7) and 1.390 us (xtrtol 20, 0.2 ns bound), each 15.0 to 15.2 ns after a clock rise, where qclk
+falls at ss and the quantizer resets. That level and corner therefore has no figure, and its rows are listed
+in ``signoff/pending``. Since the stops repeat for a given deck and setting, the next step is the qclk edge
+itself: the quantizer's reset and the RC-delayed inverter that ends the strobe.
+
 SAR ramp
 ~~~~~~~~
 
