@@ -255,7 +255,7 @@ first cut's 0.038% there (``int1_drawn_step`` 0.094%).
   further.
 - Tried, on the same deck: the zero resistors 25% higher (rppd 2 um wide) left a slow tail, 0.21% at 20 ns, and
   22% lower (3.2 um) rang more, 0.92%. Cc1 at 3.5 pF with the higher resistor gave 0.20%.
-- Fix: Cc1 = 3.5 pF (48.3 um squares) with the zero resistors as scaled (2.5 um by 5 um). The extraction gives
+- Fix, in the resize that was not kept (see Converter DC error of the resized first integrator): Cc1 = 3.5 pF (48.3 um squares) with the zero resistors as scaled (2.5 um by 5 um). The extraction gives
   0.029% at ss, 1.08 V, -40 C (``int1_step``), and 0.005% once the bias decoupling of the next entry was in. The
   larger Cc1 lowers OTA1's noise a little more (73.9 against 73.8 dB at ff).
 
@@ -271,7 +271,7 @@ ss, 1.08 V, -40 C and 10.7 mV at ff, 1.32 V, 125 C, all of it on x2 at the end o
   integrator gave 5.0 mV on x2, and with separate references and levels for it 15.3 mV, so the coupling is in
   vbn and vbp and not in the references.
 - Tried: a 50 kohm and 2 pF low-pass between each line and OTA1's taps gave 9.0 mV on x2.
-- Fix: 2 pF of MIM from vbp to vdd and from vbn to vss at OTA1's taps (XCBP, XCBN). The same hand run gave
+- Fix, in the resize that was not kept (see Converter DC error of the resized first integrator): 2 pF of MIM from vbp to vdd and from vbn to vss at OTA1's taps (XCBP, XCBN). The same hand run gave
   4.9 mV on x2 and 3.6 mV on x1, and ``cm_recovery`` on the extraction gives 4.9, 3.7 and 4.2 mV at tt, ss and
   ff. The bias start-up bench carries the two capacitors as loads, and the start-up at ss, 1.08 V, -40 C takes
   1.44 us, against 0.67 us without them and the 2 us row.
