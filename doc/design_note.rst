@@ -1165,6 +1165,7 @@ jobs on eight cores. The run at ss, 1.08 V, -40 C and -0.5 FS stopped at every s
 falls at ss and the quantizer resets. That level and corner therefore has no figure, and its rows are listed
 in ``signoff/pending``. Since the stops repeat for a given deck and setting, the next step is the qclk edge
 itself: the quantizer's reset and the RC-delayed inverter that ends the strobe.
+The same deck by hand at xtrtol 50 with a 0.3 ns bound stopped at 0.340 us, again 15.3 ns after a clock rise.
 
 SAR ramp
 ~~~~~~~~
