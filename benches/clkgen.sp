@@ -11,8 +11,8 @@ rclk clks clk 100
 xdut vdd 0 clk p1 p1d p2 p2d qclk ravix_clkgen
 
 * LOAD
-* Switch gates at about 14 fF/um2 of gate area on each phase, with room for the first integrator's switches at
-* 2.5 times their width, plus 80 fF of wiring
+* Switch gates at about 14 fF/um2 of gate area on each phase, plus 80 fF of wiring. The loads allow for the
+* first integrator's switches at 2.5 times their present width, so they are above the present load.
 xl1 p1 0 cparasitic c=0.8p
 xl1d p1d 0 cparasitic c=0.85p
 xl2 p2 0 cparasitic c=1.3p

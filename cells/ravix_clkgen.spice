@@ -10,8 +10,9 @@ Xina clka clkb vdd vss sg13g2_inv_2
 * The RC delays also replace delay-cell chains, which cost most of the transient run time of every bench.
 
 * The delay capacitors are MOS gates held in inversion through the timed edge: NMOS where the node falls
-* from vdd, PMOS where it rises from vss. With MIM capacitors here the transient step collapsed ("timestep
-* too small") as the inverter after the RC switched; the kit's MIM model has 55 mohm in series with the plate.
+* from vdd, PMOS where it rises from vss. With MIM capacitors here the converter's transient stopped now and then
+* ("timestep too small") as the inverter after the RC switched, and short decks got past those stops without the
+* kit MIM model's 55 mohm series resistor. Whole runs still stop at the qclk fall (design failures).
 
 * PHASE 1
 Xr1a r1a clka vdd vss sg13g2_inv_1
