@@ -59,6 +59,10 @@ xkn4 x2n kn 0 0 sg13_lv_nmos w=50u l=0.13u ng=10 as=15p ad=15p ps=100.6u pd=100.
 .ic v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3
 .ic v(xint1.gp)=0.25 v(xint1.gn)=0.25 v(xint2.gp)=0.25 v(xint2.gn)=0.25
 
+* reltol 1e-3 instead of the project's 1e-4, which moved this bench's figures by less than 2% of their
+* limits at one corner and cut its time by half or more (design note, Where the time goes).
+.option reltol=1e-3
+
 .control
 set noaskquit
 save x1p x1n x2p x2n vocm p1

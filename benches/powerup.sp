@@ -41,6 +41,9 @@ xbd0 dac0 lo vdd 0 sg13g2_buf_4
 * A 1 Tohm shunt on every node keeps the step control from collapsing where the clock generator's
 * RC-delayed inverters switch (the run stopped there with "timestep too small" at ss during the ramp).
 .option rshunt=1e12
+* reltol 1e-3 instead of the project's 1e-4, which moved this bench's figures by less than 2% of their
+* limits at one corner and cut its time by half or more (design note, Where the time goes).
+.option reltol=1e-3
 
 .include $ROOT/levels/ravix_modulator.spice
 xmod vdd 0 vinp vinn refp refn refcm vocm clk en0 dac5 dac4 dac3 dac2 dac1 dac0 cmp v1 p1 p2 ravix_modulator

@@ -117,6 +117,10 @@ xbd0 dac0 lo vdd 0 sg13g2_buf_4
 .ic v(x2p)=0.30 v(x2n)=0.30 v(xint2.gp)=0.25 v(xint2.gn)=0.25 v(topp)=0.25 v(topn)=0.25
 .ic v(xint2.xsc.bsp)=0.30 v(xint2.xsc.bsn)=0.30
 
+* reltol 1e-3 instead of the project's 1e-4, which moved this bench's figures by less than 2% of their
+* limits at one corner and cut its time by half or more (design note, Where the time goes).
+.option reltol=1e-3
+
 .control
 save x2p x2n topp topn v1 p1 qclk vdd xcdac.samp
 tran 20p 1590n 0 100p

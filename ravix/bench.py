@@ -94,20 +94,21 @@ def _includes(path, target):
     return target in Path(path).read_text(errors="replace")
 
 
-def build_deck(template, settings, params=(), root=ROOT, extra=()):
-    """Deck text: the template's title, the header and netlist, the template with its levels
-    inlined and $ROOT replaced, then extra lines and .param overrides."""
+def build_deck(template, settings, params=(), root=ROOT, extra=(), netlist=None):
+    """Deck text: the template's title, the header and netlist (sign-off's, unless NETLIST is given),
+    the template with its levels inlined and $ROOT replaced, then extra lines and .param overrides."""
     template = Path(template)
+    netlist = settings.netlist if netlist is None else netlist
     title = template.read_text().splitlines()[0] if template.is_file() else ""
     if not title.strip() or title.lstrip().startswith("."):
         raise BenchError(f"template has no title line: {template}")
 
-    lines = [title, f".include {settings.header}", f".include {settings.netlist}"]
+    lines = [title, f".include {settings.header}", f".include {netlist}"]
 
     # The kit's cells come after the netlist. ngspice keeps the first definition of a subcircuit, so
     # any cell that sign-off supplies wins, and only the missing ones are taken from the kit.
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    if not (_includes(settings.header, str(stdcells)) or _includes(settings.netlist, str(stdcells))):
+    if not (_includes(settings.header, str(stdcells)) or _includes(netlist, str(stdcells))):
         lines.append(f".include {stdcells}")
 
     body = []
@@ -117,6 +118,84 @@ def build_deck(template, settings, params=(), root=ROOT, extra=()):
     lines += [f".param {name}={value}" for name, value in params]
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+# PARALLEL FINGERS
+# Extraction gives every finger of a drawn transistor as an instance of its own, so the drawn first
+# integrator's 45 schematic devices come back as 270. Fingers that share all four nets, the model, w and l
+# are the same device m times over: one instance with m = their count and the mean of their junction
+# areas and perimeters carries the same currents, charges and junction capacitance, and costs one device
+# evaluation instead of m. Only a nominal run may merge them, because in a mismatch run each finger draws
+# its own deviation and m copies share one draw.
+MOS_LINE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_nmos|sg13_lv_pmos)((?: \S+=\S+)*)\s*$", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _number(text):
+    text = text.lower()
+    try:
+        if text[-1:] in SUFFIX:
+            return float(text[:-1]) * SUFFIX[text[-1]]
+        return float(text)
+    except ValueError:
+        raise BenchError(f"not a number in a device line: {text!r}") from None
+
+
+def merge_fingers(text):
+    """Netlist text with the MOS fingers of each subcircuit that share drain, gate, source, bulk, model,
+    w, l and ng merged into one instance (m = their count) with their mean ad, as, pd and ps. Returns the
+    text and the numbers of MOS instances before and after."""
+    if "_mismatch" in text:
+        raise BenchError("fingers are merged only in a nominal run")
+    lines = text.splitlines()
+    out, groups, order = [], {}, []
+    before = after = 0
+
+    def flush():
+        nonlocal after
+        for key in order:
+            name, nets, model, params, members = groups[key]
+            count = sum(_number(p.get("m", "1")) for p in members)
+            merged = dict(params)
+            for area in ("ad", "as", "pd", "ps"):
+                given = [p[area] for p in members if area in p]
+                if not given:
+                    continue
+                if len(given) != len(members):
+                    raise BenchError(f"{name}: some fingers lack {area}, so their mean is not known")
+                merged[area] = f"{sum(_number(value) for value in given) / len(given):.6g}"
+            merged["m"] = f"{count:g}"
+            out.append(" ".join([name, *nets, model] + [f"{k}={v}" for k, v in merged.items()]))
+            after += 1
+        groups.clear()
+        order.clear()
+
+    for index, line in enumerate(lines):
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        match = MOS_LINE.match(line)
+        if match and not following.startswith("+"):
+            name, drain, gate, source, bulk, model, tail = match.groups()
+            params = dict(item.split("=", 1) for item in tail.split())
+            if source < drain:        # one orientation for a device drawn either way round
+                drain, source = source, drain
+                for one, other in (("ad", "as"), ("pd", "ps")):
+                    first, second = params.pop(one, None), params.pop(other, None)
+                    if second is not None:
+                        params[one] = second
+                    if first is not None:
+                        params[other] = first
+            key = (drain, gate, source, bulk, model.lower(), params.get("w"), params.get("l"), params.get("ng", "1"))
+            if key not in groups:
+                groups[key] = (name, (drain, gate, source, bulk), model, params, [])
+                order.append(key)
+            groups[key][4].append(params)
+            before += 1
+            continue
+        if re.match(r"^\s*\.ends\b", line, re.I):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n", before, after
 
 
 # RUN
@@ -169,6 +248,14 @@ def set_control(text, name, value):
     if len(pattern.findall(text)) != 1:
         raise BenchError(f"deck has no single 'set {name}=' line")
     return pattern.sub(f"set {name}={value}", text)
+
+
+def set_option(text, name, value):
+    """Deck text with its one `.option NAME=...` line set to VALUE."""
+    pattern = re.compile(rf"^\.option {re.escape(name)}=\S+$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"deck has no single '.option {name}=' line")
+    return pattern.sub(f".option {name}={value}", text)
 
 
 def set_method(text, method):

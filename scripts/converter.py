@@ -7,7 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ravix.bench import (MEASURE, ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
-                         read_measures, run_through, set_control, set_method, settings_from_environment)
+                         merge_fingers, read_measures, run_through, set_control, set_method, set_option,
+                         settings_from_environment)
 from ravix.blocks import agreement_pct_fs, model_dc_word
 from ravix.recombine import FRAME, dc_error_pct_fs, recombine
 from ravix.sar_check import frame_residues, ideal_codes, worst_code_error
@@ -19,11 +20,13 @@ COUNTED = slice(2, 12)    # words 3 to 12
 PERIOD = 50e-9
 POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 
-# Integration method, truncation tolerance (xtrtol) and step bound of each run, in turn until one gets
-# through. A run stops with "timestep too small" now and then where an RC-delayed inverter of the clock
-# generator switches, at a place that moves with the steps, so a stopped run is repeated at other settings
-# (design note, Simulation time): the first landing's xtrtol = 7, then 20 with a 0.2 ns bound.
-SETTINGS = (("gear", "35", "0.25n"), ("gear", "7", "0.25n"), ("gear", "20", "0.2n"))
+# Integration method, truncation tolerance (xtrtol), step bound and reltol of each run, in turn until one
+# gets through. Runs stop with "timestep too small" now and then, mostly at the quantizer's decision or at
+# the qclk fall, at a place that moves with the steps, so a stopped run is repeated at other settings (design
+# note, Where the time goes). reltol 1e-3 takes about a third of the time of the project's 1e-4; the last
+# setting is the project's own tolerance, which stopped least often.
+SETTINGS = (("gear", "35", "0.25n", "1e-3"), ("gear", "7", "0.25n", "1e-3"), ("gear", "20", "0.2n", "1e-3"),
+            ("gear", "35", "0.25n", "1e-4"))
 
 
 def main():
@@ -35,10 +38,16 @@ def main():
     deck = settings.folder / "converter.sp"
     waveform = settings.folder / "converter.txt"
 
+    # The extracted first integrator's fingers, merged (ravix.bench, Parallel fingers)
+    netlist = settings.folder / "cells_merged.spice"
+    text, fingers, devices = merge_fingers(settings.netlist.read_text())
+    netlist.write_text(text)
+
     def write_deck(setting):
-        method, xtrtol, bound = setting
-        text = build_deck(TEMPLATE, settings, params=[("vin_fs", f"{vin_fs:g}"), ("step_bound", bound)])
-        text = set_method(set_control(text, "xtrtol", xtrtol), method)
+        method, xtrtol, bound, reltol = setting
+        text = build_deck(TEMPLATE, settings, params=[("vin_fs", f"{vin_fs:g}"), ("step_bound", bound)],
+                          netlist=netlist)
+        text = set_option(set_method(set_control(text, "xtrtol", xtrtol), method), "reltol", reltol)
         deck.write_text(text)
         waveform.unlink(missing_ok=True)
 
@@ -81,6 +90,8 @@ def main():
         "vocm_power_uw": 1e3 * parts["vocm_w"],
         "code_min": int(frames.codes[COUNTED].min()),
         "code_max": int(frames.codes[COUNTED].max()),
+        "mos_instances": fingers,
+        "mos_instances_merged": devices,
         "attempts": attempts,
         "run_seconds": run.seconds,
         "cpu_seconds": cpu,

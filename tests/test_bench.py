@@ -124,3 +124,62 @@ def test_set_method_changes_the_shunt_option_line():
     for garbled in ("* a\n.option rshunt=1e12\n", "* a\n.option rshunt=1e12 method=trap\n.option rshunt=1e12 method=gear\n"):
         with pytest.raises(BenchError):
             set_method(garbled, "gear")
+
+
+# PARALLEL FINGERS
+FINGERS = """* extracted
+.subckt amp vdd vss a b out
+X0 out a vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=8u w=2u l=0.5u pre_layout=0
+X1 vss a out vss sg13_lv_nmos ad=3p pd=12u as=1p ps=4u w=2u l=0.5u pre_layout=0
+X2 out b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
+X3 out a vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=0.5u pre_layout=0
+X4 out a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
++ m=1
+X5 out a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
+C0 out vss 1f
+.ends
+.subckt other a
+X0 a a vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
+.ends
+"""
+
+
+def _devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and any(w.startswith("sg13_lv") for w in words):
+            nets = tuple(w for w in words[1:] if "=" not in w)
+            found.setdefault(nets, []).append(dict(w.split("=", 1) for w in words if "=" in w))
+    return found
+
+
+def test_fingers_that_share_every_net_and_size_merge_with_mean_areas():
+    from ravix.bench import merge_fingers
+    text, before, after = merge_fingers(FINGERS)
+    devices = _devices(text)
+    # X0 and X1 are one device drawn either way round; their drain is out: ad (1p + 1p) / 2, as (2p + 3p) / 2
+    merged = devices[("out", "a", "vss", "vss", "sg13_lv_nmos")]
+    assert len(merged) == 2                           # the 4 um finger stays apart
+    pair = next(p for p in merged if p["w"] == "2u")
+    assert pair["m"] == "2"
+    assert float(pair["ad"]) == pytest.approx(1e-12) and float(pair["as"]) == pytest.approx(2.5e-12)
+    assert float(pair["pd"]) == pytest.approx(4e-6) and float(pair["ps"]) == pytest.approx(10e-6)
+    assert len(devices[("out", "b", "vss", "vss", "sg13_lv_nmos")]) == 1
+    # a line continued with + is left as it is; the subcircuits stay apart; other elements are kept
+    assert "X4 out a vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0\n+ m=1" in text
+    assert "C0 out vss 1f" in text and text.count(".ends") == 2
+    assert (before, after) == (6, 5)
+
+
+def test_fingers_are_not_merged_in_a_mismatch_run():
+    from ravix.bench import merge_fingers
+    with pytest.raises(BenchError, match="nominal"):
+        merge_fingers(".lib models.lib mos_tt_mismatch\n" + FINGERS)
+
+
+def test_fingers_with_a_missing_area_fail():
+    from ravix.bench import merge_fingers
+    text = FINGERS.replace("X1 vss a out vss sg13_lv_nmos ad=3p pd=12u as=1p", "X1 vss a out vss sg13_lv_nmos pd=12u as=1p")
+    with pytest.raises(BenchError, match="lack"):
+        merge_fingers(text)
