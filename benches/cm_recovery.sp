@@ -60,7 +60,7 @@ xkn4 x2n kn 0 0 sg13_lv_nmos w=50u l=0.13u ng=10 as=15p ad=15p ps=100.6u pd=100.
 .ic v(xint1.gp)=0.25 v(xint1.gn)=0.25 v(xint2.gp)=0.25 v(xint2.gn)=0.25
 
 * reltol 1e-3 instead of the project's 1e-4, which moved this bench's figures by less than 2% of their
-* limits at one corner and cut its time by half or more (design note, Where the time goes).
+* limits at one corner and cut its time by half or more (design note, Merged fingers and reltol 1e-3).
 .option reltol=1e-3
 
 .control

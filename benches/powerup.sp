@@ -42,7 +42,7 @@ xbd0 dac0 lo vdd 0 sg13g2_buf_4
 * RC-delayed inverters switch (the run stopped there with "timestep too small" at ss during the ramp).
 .option rshunt=1e12
 * reltol 1e-3 instead of the project's 1e-4, which moved this bench's figures by less than 2% of their
-* limits at one corner and cut its time by half or more (design note, Where the time goes).
+* limits at one corner and cut its time by half or more (design note, Merged fingers and reltol 1e-3).
 .option reltol=1e-3
 
 .include $ROOT/levels/ravix_modulator.spice

@@ -118,7 +118,7 @@ xbd0 dac0 lo vdd 0 sg13g2_buf_4
 .ic v(xint2.xsc.bsp)=0.30 v(xint2.xsc.bsn)=0.30
 
 * reltol 1e-3 instead of the project's 1e-4, which moved this bench's figures by less than 2% of their
-* limits at one corner and cut its time by half or more (design note, Where the time goes).
+* limits at one corner and cut its time by half or more (design note, Merged fingers and reltol 1e-3).
 .option reltol=1e-3
 
 .control

@@ -1167,6 +1167,161 @@ in ``signoff/pending``. Since the stops repeat for a given deck and setting, the
 itself: the quantizer's reset and the RC-delayed inverter that ends the strobe.
 The same deck by hand at xtrtol 50 with a 0.3 ns bound stopped at 0.340 us, again 15.3 ns after a clock rise.
 
+Merged fingers and reltol 1e-3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction gives each finger of a drawn transistor as an instance of its own: the first integrator's 45
+schematic devices come back as 270 of the converter netlist's MOS instances. Fingers that share all four nets,
+the model, w and l carry the same current and charge, so the converter bench now writes a copy of the netlist
+with each such group as one instance, m = the group's size, and the mean of their junction areas and
+perimeters (``merge_fingers`` in ``ravix/bench.py``, with a test). The total junction area and perimeter, and
+with them the junction capacitance, are unchanged, and the parasitic capacitors are kept. The netlist goes from
+771 MOS instances to 346. A mismatch run draws each finger apart and m copies share one draw, so the merge
+refuses a mismatch header; the converter runs no mismatch.
+
+The converter deck also overrides the header's reltol = 1e-4. Each line below is one whole run by hand (ngspice,
+one thread, ``rusage``) of the decks that the CI run of commit acab118 wrote, with four to eight other
+simulations on the eight cores. DC error, SAR code error and the code range are worked out from the
+waveform by the bench's own code (``ravix.recombine``, ``ravix.sar_check``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and change
+     - Result
+     - CPU (s)
+     - DC error (%FS)
+     - Code error (LSB)
+     - Codes
+   * - tt, 0 FS, as in CI (reltol 1e-4)
+     - through
+     - 2006
+     - 0.020
+     - 0.44
+     - 25 to 39
+   * - tt, 0 FS, merged fingers
+     - through
+     - 1371
+     - 0.020
+     - 0.46
+     - 22 to 36
+   * - tt, 0 FS, reltol 1e-3
+     - through, 26002 points, 3.9 iterations each
+     - 845
+     - 0.000
+     - 0.45
+     - 25 to 38
+   * - tt, 0 FS, reltol 1e-3, 1 ns bound
+     - through
+     - 602
+     - -0.020
+     - 25.8
+     - 7 to 63
+   * - tt, 0 FS, reltol 1e-3, 0.5 ns bound
+     - stopped at 0.228 us
+     -
+     -
+     -
+     -
+   * - tt, 0 FS, reltol 1e-3, xtrtol 7, 1 ns bound
+     - stopped at 1.387 us
+     -
+     -
+     -
+     -
+   * - tt, 0 FS, reltol 1e-3, merged fingers
+     - stopped at 1.278 us
+     -
+     -
+     -
+     -
+   * - tt, +0.5 FS, reltol 1e-3, merged fingers, abstol 1e-10
+     - through
+     - 549
+     - 0.000
+     - 0.55
+     - 28 to 42
+   * - ss, 1.08 V, -40 C, -0.5 FS, reltol 1e-3
+     - stopped at 0.940 us
+     -
+     -
+     -
+     -
+   * - the same, abstol 1e-10 and 1e-11
+     - stopped at 0.690 and 0.729 us
+     -
+     -
+     -
+     -
+   * - the same, merged fingers
+     - through
+     - 573
+     - -0.059
+     - 0.60
+     - 23 to 37
+   * - the same, merged fingers, abstol 1e-10
+     - through
+     - 537
+     - -0.059
+     - 0.51
+     - 10 to 39
+
+Merging the fingers took 32% off the run and reltol 1e-3 58%; together a run takes 9 to 10 CPU minutes on this
+machine. A step bound above 0.25 ns is not accurate enough: at 1 ns the words still gave the DC figure, but
+the residue left its track (codes 7 to 63, 25.8 LSB from the residue).
+
+In ``signoff run signoff/ravix.toml --only spec`` on commit e796ff0, with the bench at xtrtol 35 first, six of
+the nine runs stopped at that setting, five of them got through at xtrtol 7, one more at xtrtol 20 with a
+0.2 ns bound, and the last (tt, +0.5 FS) went on to reltol 1e-4. The runs took 635 to 1496 CPU seconds, the
+ones that stopped about twice those that did not. ``signoff sim`` of the nine runs with xtrtol 7 first stopped
+two of them (ff, 0 FS and tt, +0.5 FS, the two that had also stopped twice before). The bench therefore runs
+with merged fingers at reltol 1e-3, xtrtol 7 and the 0.25 ns bound, and a stopped run is repeated at xtrtol
+35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4, the setting at which eight of the nine CI
+runs of commit acab118 got through at once.
+
+The stops were not tied to one element. The 0.040 us stop of the ss, -0.5 FS deck at reltol 1e-4 is repeatable
+to the last digit and fell as the qclk delay's RC node passed the inverter threshold. That deck got past it
+with the delay's poly resistor made ideal, with its MOS capacitor made a MIM or an ideal capacitor, with the
+SAR logic's clock input grounded (no XSPICE event), and with any of cshunt 1e-16, abstol 1e-10 or 1e-11,
+vntol 1e-5 and chgtol 1e-12, each alone; it stopped at the same time with gmin 1e-10, maxord 2, itl4 100, a
+1 fF load on the input bridges and a 300 ps co-simulation delay. But the tt, 0 FS deck at reltol 1e-3 with
+merged fingers and with the quantizer's three poly resistors and the qclk delay's resistor made ideal stopped
+at 0.628 us, so no single element carries them. Every stop fell either 2.7 to 4.5 ns after a clock rise,
+while the quantizer decides, or at the qclk fall. Each of those changes moves the steps, so a run that gets past one stop may meet
+another: we read them as step-control failures at the fastest edges of the loop, not as a fault of the
+circuit, and the bench keeps its fallback settings.
+
+The other long transient benches also run at reltol 1e-3. Each was run once by hand on the deck of the same CI
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - reltol 1e-4 (CI run of acab118)
+     - reltol 1e-3
+     - CPU at 1e-3 (s)
+   * - residue, tt
+     - residue error 0.066 LSB, kick 1.68 mV, connect 9.87 ns
+     - 0.063 LSB, 1.70 mV, 9.84 ns
+     - 293
+   * - cm_recovery, tt, rail 1
+     - 200 ns, cm_error 9.62 mV
+     - 200 ns, 9.52 mV
+     - 101
+   * - powerup, ss, 1.08 V, -40 C
+     - x1 7.94 mV, x2 -2.52 mV
+     - 7.91 mV, -2.40 mV
+     - 550
+   * - sar_ramp, tt (``signoff sim``)
+     - 0 LSB, gain 0.999, offset 0.09 LSB, 0.39 LSB worst after the fit, 557 s
+     - 0.247 LSB, gain 1.004, offset -0.09 LSB, 0.70 LSB worst, 2 missed codes
+     - 194
+
+At reltol 3e-4 the ramp gave 0 LSB, gain 0.995, offset 0.33 LSB and 0.43 LSB worst after the fit, in 324 s.
+At 1e-3 its figure moved by most of the row's 0.3 LSB, and at 3e-4 its offset by a quarter of an LSB: the
+array's floating top plates hold their charge only to the tolerance. The SAR ramp stays at reltol 1e-4.
+
 SAR ramp
 ~~~~~~~~
 

@@ -23,9 +23,10 @@ POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 # Integration method, truncation tolerance (xtrtol), step bound and reltol of each run, in turn until one
 # gets through. Runs stop with "timestep too small" now and then, mostly at the quantizer's decision or at
 # the qclk fall, at a place that moves with the steps, so a stopped run is repeated at other settings (design
-# note, Where the time goes). reltol 1e-3 takes about a third of the time of the project's 1e-4; the last
-# setting is the project's own tolerance, which stopped least often.
-SETTINGS = (("gear", "35", "0.25n", "1e-3"), ("gear", "7", "0.25n", "1e-3"), ("gear", "20", "0.2n", "1e-3"),
+# note, Merged fingers and reltol 1e-3). reltol 1e-3 takes about 40% of the time of the project's 1e-4, and
+# xtrtol 7 stopped less often there than 35; the last setting is the project's own tolerance, which stopped
+# least often.
+SETTINGS = (("gear", "7", "0.25n", "1e-3"), ("gear", "35", "0.25n", "1e-3"), ("gear", "20", "0.2n", "1e-3"),
             ("gear", "35", "0.25n", "1e-4"))
 
 
