@@ -46,8 +46,10 @@ if stem.startswith("model_"):
     sys.stdout.write(open(os.path.join(cases, stem + ".log")).read())
     sys.exit(0)
 stop = os.environ.get("FAKE_STOP_AT_XTRTOL")
-xtrtol = re.findall(r"^set xtrtol=(\\S+)$", open(sys.argv[-1]).read(), re.M)
-if stop and xtrtol and xtrtol[-1] in stop.split():
+deck = open(sys.argv[-1]).read()
+xtrtol = re.findall(r"^set xtrtol=(\\S+)$", deck, re.M)
+reltol = re.findall(r"^\\.option reltol=(\\S+)$", deck, re.M)
+if stop and xtrtol and reltol and f"{xtrtol[-1]}/{reltol[-1]}" in stop.split():
     print("doAnalyses: TRAN:  Timestep too small; time = 1.18e-06, timestep = 3.125e-22: cause unrecorded.")
     sys.exit(1)
 if os.path.exists(os.path.join(source, "converter.txt")):
@@ -163,7 +165,8 @@ def test_ideal_converter(bench, tmp_path):
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert deck[0].startswith("Ravix converter")
     assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".end"]
-    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck
+    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=7" in deck
+    assert ".option reltol=1e-3" in deck
     assert values["attempts"] == 1
     assert 0.0 <= values["model_agreement_pct_fs"] < 0.5
     assert ".param temp_c=27" in (tmp_path / "run" / "model_gain.sp").read_text().splitlines()
@@ -171,22 +174,28 @@ def test_ideal_converter(bench, tmp_path):
 
 
 def test_stopped_run_repeats_at_the_next_setting(bench, tmp_path):
-    result = bench(stop_at="35")
+    result = bench(stop_at="7/1e-3")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["attempts"] == 2
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
-    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=7" in deck
+    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck and ".option reltol=1e-3" in deck
     assert deck[-2] == ".param step_bound=0.25n"
 
-    result = bench(stop_at="35 7")
+    result = bench(stop_at="7/1e-3 35/1e-3")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["attempts"] == 3
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert "set xtrtol=20" in deck and deck[-2] == ".param step_bound=0.2n"
 
+    result = bench(stop_at="7/1e-3 35/1e-3 20/1e-3")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 4
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert "set xtrtol=35" in deck and ".option reltol=1e-4" in deck and deck[-2] == ".param step_bound=0.25n"
+
 
 def test_run_fails_when_every_setting_stops(bench):
-    result = bench(stop_at="35 7 20")
+    result = bench(stop_at="7/1e-3 35/1e-3 20/1e-3 35/1e-4")
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr
     assert result.stdout == ""
