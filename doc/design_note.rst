@@ -1273,11 +1273,17 @@ the residue left its track (codes 7 to 63, 25.8 LSB from the residue).
 In ``signoff run signoff/ravix.toml --only spec`` on commit e796ff0, with the bench at xtrtol 35 first, six of
 the nine runs stopped at that setting, five of them got through at xtrtol 7, one more at xtrtol 20 with a
 0.2 ns bound, and the last (tt, +0.5 FS) went on to reltol 1e-4. The runs took 635 to 1496 CPU seconds, the
-ones that stopped about twice those that did not. ``signoff sim`` of the nine runs with xtrtol 7 first stopped
+ones that stopped about twice those that did not, and 2622 s for the run that needed all four settings. ``signoff sim`` of the nine runs with xtrtol 7 first stopped
 two of them (ff, 0 FS and tt, +0.5 FS, the two that had also stopped twice before). The bench therefore runs
 with merged fingers at reltol 1e-3, xtrtol 7 and the 0.25 ns bound, and a stopped run is repeated at xtrtol
 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4, the setting at which eight of the nine CI
 runs of commit acab118 got through at once.
+
+In the CI run of commit c9c4d42 (clean clone, ten jobs on eight cores) the nine runs took the settings that the
+``signoff sim`` runs had predicted: seven got through at xtrtol 7 in 1020 to 1085 CPU seconds, ff, 0 FS at the
+third setting (1245 s) and tt, +0.5 FS at the fourth (2288 s), 181.5 core-minutes in all against about 330 in
+the CI run of commit acab118. The worst figures were 0.273 %FS DC error (ff, -0.5 FS), 0.73 LSB code error
+(ss, +0.5 FS) and 0.18 %FS model agreement (ss, +0.5 FS).
 
 The stops were not tied to one element. The 0.040 us stop of the ss, -0.5 FS deck at reltol 1e-4 is repeatable
 to the last digit and fell as the qclk delay's RC node passed the inverter threshold. That deck got past it
