@@ -1170,14 +1170,15 @@ The same deck by hand at xtrtol 50 with a 0.3 ns bound stopped at 0.340 us, agai
 Merged fingers and reltol 1e-3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extraction gives each finger of a drawn transistor as an instance of its own: the first integrator's 45
-schematic devices come back as 270 of the converter netlist's MOS instances. Fingers that share all four nets,
+Extraction gives each finger of a drawn transistor as an instance of its own: the first integrator comes
+back as 270 of the converter netlist's MOS instances, which merge into 59. Fingers that share all four nets,
 the model, w and l carry the same current and charge, so the converter bench now writes a copy of the netlist
 with each such group as one instance, m = the group's size, and the mean of their junction areas and
 perimeters (``merge_fingers`` in ``ravix/bench.py``, with a test). The total junction area and perimeter, and
-with them the junction capacitance, are unchanged, and the parasitic capacitors are kept. The netlist goes from
-771 MOS instances to 346. A mismatch run draws each finger apart and m copies share one draw, so the merge
-refuses a mismatch header; the converter runs no mismatch.
+with them the junction capacitance, are unchanged, and the parasitic capacitors are kept. The netlist file goes
+from 771 MOS instances to 346 (it also holds cells that the converter does not place). A mismatch run draws each
+finger apart and m copies share one draw, so the merge refuses a mismatch header; the converter runs no
+mismatch.
 
 The converter deck also overrides the header's reltol = 1e-4. Each line below is one whole run by hand (ngspice,
 one thread, ``rusage``) of the decks that the CI run of commit acab118 wrote, with four to eight other

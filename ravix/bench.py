@@ -122,7 +122,7 @@ def build_deck(template, settings, params=(), root=ROOT, extra=(), netlist=None)
 
 # PARALLEL FINGERS
 # Extraction gives every finger of a drawn transistor as an instance of its own, so the drawn first
-# integrator's 45 schematic devices come back as 270. Fingers that share all four nets, the model, w and l
+# integrator comes back as 270 MOS instances, 59 once merged. Fingers that share all four nets, the model, w and l
 # are the same device m times over: one instance with m = their count and the mean of their junction
 # areas and perimeters carries the same currents, charges and junction capacitance, and costs one device
 # evaluation instead of m. Only a nominal run may merge them, because in a mismatch run each finger draws
@@ -141,11 +141,12 @@ def _number(text):
         raise BenchError(f"not a number in a device line: {text!r}") from None
 
 
-def merge_fingers(text):
+def merge_fingers(text, header=""):
     """Netlist text with the MOS fingers of each subcircuit that share drain, gate, source, bulk, model,
-    w, l and ng merged into one instance (m = their count) with their mean ad, as, pd and ps. Returns the
-    text and the numbers of MOS instances before and after."""
-    if "_mismatch" in text:
+    w, l and ng merged into one instance (m = their count) with their mean ad, as, pd and ps. HEADER is the
+    run's header, whose mismatch libraries refuse the merge. Returns the text and the numbers of MOS
+    instances before and after."""
+    if "_mismatch" in text or "_mismatch" in header:
         raise BenchError("fingers are merged only in a nominal run")
     lines = text.splitlines()
     out, groups, order = [], {}, []

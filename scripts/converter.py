@@ -41,7 +41,7 @@ def main():
 
     # The extracted first integrator's fingers, merged (ravix.bench, Parallel fingers)
     netlist = settings.folder / "cells_merged.spice"
-    text, fingers, devices = merge_fingers(settings.netlist.read_text())
+    text, fingers, devices = merge_fingers(settings.netlist.read_text(), settings.header.read_text())
     netlist.write_text(text)
 
     def write_deck(setting):

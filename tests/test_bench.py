@@ -176,6 +176,8 @@ def test_fingers_are_not_merged_in_a_mismatch_run():
     from ravix.bench import merge_fingers
     with pytest.raises(BenchError, match="nominal"):
         merge_fingers(".lib models.lib mos_tt_mismatch\n" + FINGERS)
+    with pytest.raises(BenchError, match="nominal"):
+        merge_fingers(FINGERS, header="* tt sample 3\n.lib cornerMOSlv.lib mos_tt_mismatch\n")
 
 
 def test_fingers_with_a_missing_area_fail():
