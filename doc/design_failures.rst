@@ -308,16 +308,16 @@ signoff/ravix.toml converter``), against 0.04 and 0.27 %FS with the first cut.
 Converter stops at reltol 1e-3
 ------------------------------
 
-With the first integrator's fingers merged and reltol 1e-3 the converter run costs 9 to 11 CPU minutes, a
-third of the run at 1e-4, but most runs stop with "timestep too small" at that setting. In ``signoff run
-signoff/ravix.toml --only spec`` on commit e796ff0, six of the nine runs stopped at the first setting (xtrtol
-35), between 0.33 and 2.78 us, and two of the first six repeats at xtrtol 7 stopped again. At reltol 1e-4
-eight of nine had got through at once (CI run of commit acab118).
+With the first integrator's fingers merged and reltol 1e-3 the converter run costs 9 to 11 CPU minutes at
+xtrtol 35, a third of the run at 1e-4, but most runs stop with "timestep too small" at that setting. In
+``signoff run signoff/ravix.toml --only spec`` on commit e796ff0, seven of the nine runs stopped at xtrtol 35,
+between 0.33 and 4.58 us, and two of those seven stopped again at xtrtol 7. At reltol 1e-4 eight of nine had
+got through at once (CI run of commit acab118).
 
 - Cause: not found. The stops are repeatable for a given deck and setting, fall at the quantizer's decision or
-  at the qclk fall, and move when any element or tolerance there changes (design note, Merged fingers and
+  at the qclk fall (one at the SAR comparator's decision), and move when any element or tolerance there changes (design note, Merged fingers and
   reltol 1e-3). No single element carries them: with the quantizer's and the qclk delay's poly resistors made
   ideal, a run still stopped at a decision.
 - Fix, partial: the bench starts at xtrtol 7, where two of the nine runs stopped, and repeats a stopped run at
-  xtrtol 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4. A run therefore costs between 10
-  minutes and about four times that, and the converter stays above its 10 core-minute budget on average.
+  xtrtol 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4. In the CI run of commit c9c4d42 a
+  run cost 17 to 38 CPU minutes, so the converter stays above its 10 core-minute budget.

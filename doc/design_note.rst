@@ -1267,15 +1267,15 @@ waveform by the bench's own code (``ravix.recombine``, ``ravix.sar_check``).
      - 0.51
      - 10 to 39
 
-Merging the fingers took 32% off the run and reltol 1e-3 58%; together a run takes 9 to 10 CPU minutes on this
-machine. A step bound above 0.25 ns is not accurate enough: at 1 ns the words still gave the DC figure, but
+Merging the fingers took 32% off the run and reltol 1e-3 58%; together, at xtrtol 35, a run takes 9 to 10 CPU
+minutes on this machine. A step bound above 0.25 ns is not accurate enough: at 1 ns the words still gave the DC figure, but
 the residue left its track (codes 7 to 63, 25.8 LSB from the residue).
 
-In ``signoff run signoff/ravix.toml --only spec`` on commit e796ff0, with the bench at xtrtol 35 first, six of
-the nine runs stopped at that setting, five of them got through at xtrtol 7, one more at xtrtol 20 with a
+In ``signoff run signoff/ravix.toml --only spec`` on commit e796ff0, with the bench at xtrtol 35 first, seven
+of the nine runs stopped at that setting, five of them got through at xtrtol 7, one more at xtrtol 20 with a
 0.2 ns bound, and the last (tt, +0.5 FS) went on to reltol 1e-4. The runs took 635 to 1496 CPU seconds, the
-ones that stopped about twice those that did not, and 2622 s for the run that needed all four settings. ``signoff sim`` of the nine runs with xtrtol 7 first stopped
-two of them (ff, 0 FS and tt, +0.5 FS, the two that had also stopped twice before). The bench therefore runs
+ones that stopped about twice those that did not, and 2622 s for the run that needed all four settings.
+``signoff sim`` of the nine runs with xtrtol 7 first stopped two of them (ff, 0 FS and tt, +0.5 FS, the two that had also stopped twice before). The bench therefore runs
 with merged fingers at reltol 1e-3, xtrtol 7 and the 0.25 ns bound, and a stopped run is repeated at xtrtol
 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4, the setting at which eight of the nine CI
 runs of commit acab118 got through at once.
@@ -1293,8 +1293,9 @@ SAR logic's clock input grounded (no XSPICE event), and with any of cshunt 1e-16
 vntol 1e-5 and chgtol 1e-12, each alone; it stopped at the same time with gmin 1e-10, maxord 2, itl4 100, a
 1 fF load on the input bridges and a 300 ps co-simulation delay. But the tt, 0 FS deck at reltol 1e-3 with
 merged fingers and with the quantizer's three poly resistors and the qclk delay's resistor made ideal stopped
-at 0.628 us, so no single element carries them. Every stop fell either 2.7 to 4.5 ns after a clock rise,
-while the quantizer decides, or at the qclk fall. Each of those changes moves the steps, so a run that gets past one stop may meet
+at 0.628 us, so no single element carries them. Of the stops that we located, all but one fell 2.7 to 4.5 ns
+after a clock rise, while the quantizer decides, or at the qclk fall; one fell 2.5 ns after a clock fall, while
+the SAR comparator decides. Each of those changes moves the steps, so a run that gets past one stop may meet
 another: we read them as step-control failures at the fastest edges of the loop, not as a fault of the
 circuit, and the bench keeps its fallback settings.
 
