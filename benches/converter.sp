@@ -59,9 +59,9 @@ xsar vdd 0 clk_logic rst_n cmp en0 dac5 dac4 dac3 dac2 dac1 dac0
 * bench script's setting. Gear: the trapezoidal rule took half the iterations but let the residue leave the
 * SAR's range at ff, -0.5 FS (design failures, Trapezoidal rule in the converter).
 .option rshunt=1e12 method=gear
-* reltol overrides the header's 1e-4 and is the bench script's setting. At 1e-3 the tt, 0 FS run gave a DC
-* error within 0.02 %FS and a SAR code error within 0.01 LSB of the run at 1e-4, in 42% of its CPU time
-* (design note, Merged fingers and reltol 1e-3).
+* reltol overrides the header's 1e-4 and is the bench script's setting. At 1e-3 and xtrtol 35 the tt, 0 FS
+* run gave a DC error within 0.02 %FS and a SAR code error within 0.01 LSB of the run at 1e-4, in 42% of its
+* CPU time (design note, Merged fingers and reltol 1e-3).
 .option reltol=1e-3
 
 .control
