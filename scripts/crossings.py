@@ -83,35 +83,56 @@ def judge(value, bounds):
     return "; ".join(notes)
 
 
-def table(results, rules, label):
-    lines = [label, "~" * len(label), "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Bench", "     - Corner", "     - Figures", "     - Missed rows", "     - CPU (min)"]
-    for result in results:
-        bench, corner = result["bench"], result["corner"]
-        if result["figures"] is None:
-            figures = f"run failed (exit {result['rc']}): " + " / ".join(result["tail"]).replace("*", r"\*")
-            missed = "run failed"
+def cell(result, key, bounds):
+    """One figure of one run as the table shows it: the value, and the rows that it misses."""
+    if result["figures"] is None:
+        return "run failed"
+    text = result["figures"].get(key)
+    if text is None:
+        return "not printed"
+    try:
+        value = float(text)
+    except ValueError:
+        return f"unreadable: {text}"
+    note = judge(value, bounds)
+    return f"{value:.4g} (missed)" if note else f"{value:.4g}"
+
+
+def limit_text(bounds):
+    parts = []
+    for row, low, high in bounds:
+        if low is not None and high is not None:
+            parts.append(f"{row} {low:g} to {high:g}")
+        elif low is not None:
+            parts.append(f"{row} at least {low:g}")
         else:
-            parts, misses = [], []
-            for key, text in result["figures"].items():
-                parts.append(f"{key} = {text}")
-                bounds = rules.get(f"{bench}.{key}")
-                if bounds:
-                    try:
-                        note = judge(float(text), bounds)
-                    except ValueError:
-                        note = f"{key} unreadable"
-                    if note:
-                        misses.append(f"{key} ({note})")
-            figures = ", ".join(parts).replace("*", r"\*")
-            misses += [row for row in result["rows"] if " missed" in row]
-            missed = ", ".join(misses) or "none"
-        cpu = result["cpu_min"]
-        lines += [f"   * - {bench}", f"     - {corner}", f"     - {figures}", f"     - {missed}",
-                  f"     - {cpu:.2f}" if cpu == cpu else "     - not recorded"]
-    lines += ["", "Each run was made by ``signoff sim signoff/crossings.toml BENCH --corner CORNER --out "
-              "build/crossings/BENCH_CORNER`` (schematic with estimated wire loads)."]
+            parts.append(f"{row} at most {high:g}")
+    return ", ".join(parts)
+
+
+def table(results, rules, label):
+    """One table a bench: a row for each corner, a column for each figure that a locked or project row judges."""
+    lines = [label, "~" * len(label), ""]
+    benches = list(dict.fromkeys(result["bench"] for result in results))
+    for bench in benches:
+        runs = [result for result in results if result["bench"] == bench]
+        keys = sorted(key.split(".", 1)[1] for key in rules if key.startswith(bench + "."))
+        lines += [f"``{bench}``: " + "; ".join(f"``{key}`` ({limit_text(rules[bench + '.' + key])})" for key in keys),
+                  "", ".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+        lines += [f"     - ``{key}``" for key in keys] + ["     - CPU (min)"]
+        for result in runs:
+            lines.append(f"   * - {result['corner']}")
+            lines += [f"     - {cell(result, key, rules[bench + '.' + key])}" for key in keys]
+            cpu = result["cpu_min"]
+            lines.append(f"     - {cpu:.2f}" if cpu == cpu else "     - not recorded")
+        failed = [result for result in runs if result["figures"] is None]
+        for result in failed:
+            lines += ["", f"The run at {result['corner']} gave no figures (exit {result['rc']}); its record is "
+                      f"``{result['log']}``."]
+        lines.append("")
+    lines += ["Each run was made by ``signoff sim signoff/crossings.toml BENCH --corner CORNER --out "
+              "build/crossings/BENCH_CORNER`` (schematic with estimated wire loads). A figure marked missed is outside "
+              "the limit of the locked or project row of the same figure, whatever corners that row names."]
     return "\n".join(lines) + "\n"
 
 

@@ -43,3 +43,30 @@ def test_limits_read_the_rows():
     rules = crossings.limits(Path(__file__).resolve().parents[1])
     assert ("ota1_dc_gain", 60, None) in rules["ota1_ac.dc_gain_db"]
     assert ("int1_settling", None, 0.1) in rules["int1_step.settle_error_pct"]
+
+
+def result(corner, figures, rc=0):
+    return {"bench": "ota1_ac", "corner": corner, "figures": figures, "rc": rc, "cpu_min": 0.5,
+            "log": f"build/crossings/ota1_ac_{corner}.log", "rows": [], "command": "", "tail": []}
+
+
+def test_table_marks_each_miss_in_either_order():
+    rules = {"ota1_ac.dc_gain_db": [("ota1_dc_gain", 60, None)], "ota1_ac.cm_pm_deg": [("ota1_cm_pm", 45, None)]}
+    runs = [result("hot", {"dc_gain_db": "59.5", "cm_pm_deg": "50"}),
+            result("cold", {"dc_gain_db": "65", "cm_pm_deg": "44.9"})]
+    for order in (runs, runs[::-1]):
+        text = crossings.table(order, rules, "Run")
+        hot = text.split("* - hot")[1].split("* -")[0]
+        cold = text.split("* - cold")[1].split("* -")[0]
+        assert "59.5 (missed)" in hot and "- 50\n" in hot
+        assert "44.9 (missed)" in cold and "- 65\n" in cold
+
+
+def test_table_says_when_a_run_or_a_figure_is_missing():
+    rules = {"ota1_ac.dc_gain_db": [("ota1_dc_gain", 60, None)], "ota1_ac.cm_pm_deg": [("ota1_cm_pm", 45, None)]}
+    text = crossings.table([result("hot", None, rc=1), result("cold", {"dc_gain_db": "65"}),
+                            result("warm", {"dc_gain_db": "six", "cm_pm_deg": "50"})], rules, "Run")
+    assert text.count("run failed") == 2
+    assert "gave no figures (exit 1)" in text
+    assert "not printed" in text
+    assert "unreadable: six" in text
