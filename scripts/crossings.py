@@ -186,7 +186,7 @@ def main():
                 command = f"{args.signoff} sim {args.config} {bench} --corner {corner} --out {out_root / (bench + '_' + corner)}"
                 results.append(collect(bench, corner, out_root, command, None, cpu.get((bench, corner), float("nan"))))
     else:
-        with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(work, jobs))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
