@@ -53,7 +53,9 @@ efp fp 0 vol='0.25 + 0.5*(v(vt1) - v(outp) + v(outn))'
 efn fn 0 vol='0.25 - 0.5*(v(vt1) - v(outp) + v(outn))'
 lfp fp gp 1e12
 lfn fn gn 1e12
-gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+* Refresh stand-ins, 2*fs*Cr; the first OTA's Cr is read from its cell by make layout
+.include $ROOT/build/layout/ravix_ota1_refresh.spice
+gsc 0 xota.ctrl cur='2*20e6*{ota1_refresh_cap}*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
 gsgp 0 gp cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
 gsgn 0 gn cur='20e6*2p*(v(vicm) - (v(gp)+v(gn))/2)'
 

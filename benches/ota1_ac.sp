@@ -64,8 +64,10 @@ lfn fn gn 1e12
 * SC CMFB REFRESH
 * In steady state the refresh caps move 2*fs*Cr of charge per volt between ctrl and the level
 * vcmr + outcm - vocm, so gsc stands in for them. It sets the CMFB operating point and gives the
-* common-mode loop its gain below the sense-cap corner, which static switches alone do not.
-gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+* common-mode loop its gain below the sense-cap corner, which static switches alone do not. Cr is the
+* cell's own, read from XCRP by make layout.
+.include $ROOT/build/layout/ravix_ota1_refresh.spice
+gsc 0 xota.ctrl cur='2*20e6*{ota1_refresh_cap}*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
 
 * SUMMING-NODE COMMON MODE
 * Each p2 the Cs1 top plates, reset to vicm in p1, share charge with the summing nodes. gsg stands in

@@ -2,7 +2,7 @@
 
 * FINGERS
 * Each mirror is drawn in fingers as wide as its reference's, since the kit's model sets the threshold by
-* finger width: the vn2 sinks in about 10 um like XMNB2, XMT in 6 um like XMPP2, XMSP and XMSN in 4 um like
+* finger width: the vn2 sinks in about 10 um like XMNB2, XMT in 6 um like XMPP2, XMSP and XMSN in 3 um like
 * XMPD, XMNC in 5 um like XMNR. Rows with many buses keep 5 to 6 um fingers for the 20 um tap distance.
 
 * FOLDED-CASCODE INPUT STAGE
@@ -13,10 +13,10 @@ XM3 fp vn2 vss vss sg13_lv_nmos w=136u l=2u ng=14 as=40.8p ad=40.8p ps=272.6u pd
 XM4 fn vn2 vss vss sg13_lv_nmos w=136u l=2u ng=14 as=40.8p ad=40.8p ps=272.6u pd=272.6u
 XM3C xp vnc fp vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 XM4C xn vnc fn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
-XMTP xp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA fixed part of the fold load
-XMTN xn vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMSP xp cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; 40 uA CMFB share, twice the MNC current
-XMSN xn cmp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XMTP xp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA fixed part of the fold load
+XMTN xn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMSP xp cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u   ; 40 uA CMFB share, the MNC current; short L for the cmp pole
+XMSN xn cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u
 
 * OUTPUT STAGE
 XM5 outp xp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=36p ad=36p ps=240.6u pd=240.6u
@@ -35,28 +35,29 @@ XCCN zn outn cap_cmim w=29.44u l=29.44u
 
 * LOCAL BIAS
 XMPB2 vn2 vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u   ; one finger as wide as the sinks' (10 um); its width sets the sink currents; 10 um put the output common mode within 6 mV of vocm at the three corners in ota1_ac on the schematic (10.4 um: 14 mV low at ff)
+XMNB2 vn2 vn2 vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u   ; one finger as wide as the sinks' (10 um); its width sets the sink currents
 XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
-XMPR vcmr vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; 20 uA
+XMPR vcmr vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; 40 uA
 XMNR vcmr vcmr vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; MNC's size, so vcmr sits below the switch limit when cold
-XMNP2 vp2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
+XMNP2 np2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
+XMNP2C vp2 vnc np2 vss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; holds XMNP2 off the supply, so the tail follows the bias as the sinks do
 XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
-XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
+XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; 40 uA, long L keeps ctrl low
 XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 19 mV into triode at ss, -40 C (ota1_headroom, design note)
-XMPD cmp cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMPD cmp cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u   ; mirror ratio 1 keeps the cmp pole clear of the loop crossover
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined
 * charge at power-up without loading ctrl once the clocks run.
 XML ctrl vnc vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * SWITCHED-CAPACITOR CMFB
-XCSP outp ctrl cap_cmim w=8.165u l=8.165u   ; 100 fF sense
-XCSN outn ctrl cap_cmim w=8.165u l=8.165u
-XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh, as large as the sense
+XCSP outp ctrl cap_cmim w=10u l=10u   ; 150 fF sense, more of the output swing on ctrl above the refresh corner
+XCSN outn ctrl cap_cmim w=10u l=10u
+XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh
 XCRN tn bn cap_cmim w=8.165u l=8.165u
 * Charge that the ctrl-side switches leave on ctrl moves the output common mode by q/2Cs, so they are
 * narrow and XDC takes their channel charge back when p2 rises.

@@ -12,10 +12,10 @@ OTA1 = {
     "XM4": ("nmos", "2u", "136u", 14, "fn vn2 vss vss"),
     "XM3C": ("nmos", "1u", "20u", 4, "xp vnc fp vss"),
     "XM4C": ("nmos", "1u", "20u", 4, "xn vnc fn vss"),
-    "XMTP": ("pmos", "1u", "4u", 1, "xp vbp vdd vdd"),
-    "XMTN": ("pmos", "1u", "4u", 1, "xn vbp vdd vdd"),
-    "XMSP": ("pmos", "1u", "16u", 4, "xp cmp vdd vdd"),
-    "XMSN": ("pmos", "1u", "16u", 4, "xn cmp vdd vdd"),
+    "XMTP": ("pmos", "1u", "8u", 2, "xp vbp vdd vdd"),
+    "XMTN": ("pmos", "1u", "8u", 2, "xn vbp vdd vdd"),
+    "XMSP": ("pmos", "0.75u", "12u", 4, "xp cmp vdd vdd"),
+    "XMSN": ("pmos", "0.75u", "12u", 4, "xn cmp vdd vdd"),
     "XM5": ("pmos", "0.5u", "120u", 16, "outp xp vdd vdd"),
     "XM6": ("pmos", "0.5u", "120u", 16, "outn xn vdd vdd"),
     "XM7": ("nmos", "2u", "200u", 20, "outp vn2 vss vss"),
@@ -29,16 +29,17 @@ OTA1 = {
     "XMPB": ("pmos", "1u", "4u", 1, "vnc vbp vdd vdd"),
     "XMNB": ("nmos", "1u", "4u", 1, "vnc vnc nb vss"),
     "XMNBS": ("nmos", "2u", "8u", 2, "nb nb vss vss"),
-    "XMPR": ("pmos", "1u", "8u", 2, "vcmr vbp vdd vdd"),
+    "XMPR": ("pmos", "1u", "16u", 4, "vcmr vbp vdd vdd"),
     "XMNR": ("nmos", "2u", "40u", 8, "vcmr vcmr vss vss"),
-    "XMNP2": ("nmos", "1u", "2u", 1, "vp2 vbn vss vss"),
+    "XMNP2": ("nmos", "1u", "2u", 1, "np2 vbn vss vss"),
+    "XMNP2C": ("nmos", "0.5u", "4u", 1, "vp2 vnc np2 vss"),
     "XMPP2": ("pmos", "2u", "6u", 1, "vp2 vp2 vdd vdd"),
     "XMNC": ("nmos", "2u", "40u", 8, "cn ctrl vss vss"),
     "XMNCC": ("nmos", "1u", "20u", 4, "cmp vnc cn vss"),
-    "XMPD": ("pmos", "1u", "8u", 2, "cmp cmp vdd vdd"),
+    "XMPD": ("pmos", "0.75u", "12u", 4, "cmp cmp vdd vdd"),
     "XML": ("nmos", "20u", "0.15u", 1, "ctrl vnc vcmr vss"),
-    "XCSP": ("cmim", "8.165u", "8.165u", 1, "outp ctrl"),
-    "XCSN": ("cmim", "8.165u", "8.165u", 1, "outn ctrl"),
+    "XCSP": ("cmim", "10u", "10u", 1, "outp ctrl"),
+    "XCSN": ("cmim", "10u", "10u", 1, "outn ctrl"),
     "XCRP": ("cmim", "8.165u", "8.165u", 1, "tp bp"),
     "XCRN": ("cmim", "8.165u", "8.165u", 1, "tn bn"),
     "XS1": ("nmos", "0.5u", "2u", 1, "tp p1 outp vss"),
@@ -96,7 +97,7 @@ TRUNK_PITCH = 2.5
 # Buses and trunks follow one order a cell, which keeps the two halves of every differential pair
 # apart and each summing node beside its own side's nets, where coupling only adds to its own
 # capacitors.
-OTA1_ORDER = ("inp vdd outp vocm xp fp p1 ctrl cmp cn vcmr tp bp zp vbn tail vp2 vn2 vnc nb zn bn tn vbp p2 fn xn"
+OTA1_ORDER = ("inp vdd outp vocm xp fp p1 ctrl cmp cn vcmr tp bp zp vbn tail vp2 np2 vn2 vnc nb zn bn tn vbp p2 fn xn"
               " outn vss inn").split()
 SC1_ORDER = "gp tsn bsn outn vinn refn vicm v1 v1b p1 p1d selp seln p2 p2d vdd vss refp vinp outp bsp tsp gn".split()
 
@@ -391,14 +392,14 @@ def draw_ota(layout):
     block.mos_row(t, [("XM8", 10), ("XM7", 10)], "nmos", "vss")
 
     # Cascodes, zero resistors and bias
-    block.mos_row(t, [("XM3C", 4), ("XM4C", 4), ("XMNB", 1), ("XMNP2", 1), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
+    block.mos_row(t, [("XM3C", 4), ("XM4C", 4), ("XMNB", 1), ("XMNP2", 1), ("XMNP2C", 1), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
 
     # PMOS loads, output drivers and bias
     block.mos_row(t, [("XMT", 16), ("XM5", 8), ("XM6", 8), ("XM6", 8), ("XM5", 8),
-                      ("XMTP", 1), ("XMTN", 1), ("XMPB2", 1), ("XMPB", 1), ("XMPP2", 1)], "pmos", "vdd")
+                      ("XMTP", 2), ("XMTN", 2), ("XMPB2", 1), ("XMPB", 1), ("XMPP2", 1)], "pmos", "vdd")
 
     # CMFB
-    block.mos_row(t, [("XMSP", 2), ("XMSN", 2), ("XMSN", 2), ("XMSP", 2), ("XMPD", 2), ("XMPR", 2)], "pmos", "vdd")
+    block.mos_row(t, [("XMSP", 2), ("XMSN", 2), ("XMSN", 2), ("XMSP", 2), ("XMPD", 4), ("XMPR", 4)], "pmos", "vdd")
     block.mos_row(t, [("XMNC", 8), ("XMNR", 8), ("XMNCC", 4), ("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)]
                   + [("XDC", 1)], "nmos", "vss")
 

@@ -62,8 +62,10 @@ lfn fn gn 1e12
 * SC CMFB REFRESH
 * In steady state the refresh caps move 2*fs*Cr of charge per volt between ctrl and the level
 * vcmr + outcm - vocm, so gsc stands in for them. It sets the CMFB operating point and gives the
-* common-mode loop its gain below the sense-cap corner, which static switches alone do not.
-gsc 0 xota.ctrl cur='2*20e6*50f*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
+* common-mode loop its gain below the sense-cap corner, which static switches alone do not. Cr is the
+* cell's own, read from XCRP by make layout.
+.include $ROOT/build/layout/ravix_ota1_refresh.spice
+gsc 0 xota.ctrl cur='2*20e6*{ota1_refresh_cap}*(v(xota.vcmr) + (v(outp)+v(outn))/2 - v(vocm) - v(xota.ctrl))'
 
 * SUMMING-NODE COMMON MODE
 * Each p2 the Cs1 top plates, reset to vicm in p1, share charge with the summing nodes. gsg stands in
@@ -105,7 +107,9 @@ let vmargin_mpb = abs(@n.xota.xmpb.nsg13_lv_pmos[vds]) - @n.xota.xmpb.nsg13_lv_p
 let vmargin_mnb2 = abs(@n.xota.xmnb2.nsg13_lv_nmos[vds]) - @n.xota.xmnb2.nsg13_lv_nmos[vdss]
 let vmargin_mpb2 = abs(@n.xota.xmpb2.nsg13_lv_pmos[vds]) - @n.xota.xmpb2.nsg13_lv_pmos[vdss]
 let vmargin_mncc = abs(@n.xota.xmncc.nsg13_lv_nmos[vds]) - @n.xota.xmncc.nsg13_lv_nmos[vdss]
-let vmargin_all = vector(24)
+let vmargin_mnp2 = abs(@n.xota.xmnp2.nsg13_lv_nmos[vds]) - @n.xota.xmnp2.nsg13_lv_nmos[vdss]
+let vmargin_mnp2c = abs(@n.xota.xmnp2c.nsg13_lv_nmos[vds]) - @n.xota.xmnp2c.nsg13_lv_nmos[vdss]
+let vmargin_all = vector(26)
 let vmargin_all[0] = vmargin_mt
 let vmargin_all[1] = vmargin_m1
 let vmargin_all[2] = vmargin_m2
@@ -130,10 +134,13 @@ let vmargin_all[20] = vmargin_mpb
 let vmargin_all[21] = vmargin_mnb2
 let vmargin_all[22] = vmargin_mpb2
 let vmargin_all[23] = vmargin_mncc
+let vmargin_all[24] = vmargin_mnp2
+let vmargin_all[25] = vmargin_mnp2c
 let vmargin_min = vecmin(vmargin_all)
 print vmargin_mt vmargin_m1 vmargin_m2 vmargin_m3 vmargin_m4 vmargin_m3c vmargin_m4c vmargin_mtp
 print vmargin_mtn vmargin_msp vmargin_msn vmargin_m5 vmargin_m6 vmargin_m7 vmargin_m8 vmargin_mnc
 print vmargin_mpd vmargin_mnr vmargin_mpr vmargin_mnb vmargin_mpb vmargin_mnb2 vmargin_mpb2 vmargin_mncc
+print vmargin_mnp2 vmargin_mnp2c
 print vmargin_min
 .endc
 .end
