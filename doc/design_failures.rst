@@ -321,3 +321,38 @@ got through at once (CI run of commit acab118).
 - Fix, partial: the bench starts at xtrtol 7, where two of the nine runs stopped, and repeats a stopped run at
   xtrtol 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4. In the CI run of commit c9c4d42 a
   run cost 17 to 38 CPU minutes, so the converter stays above its 10 core-minute budget.
+
+First OTA's common-mode margin with the cell's refresh capacitor
+----------------------------------------------------------------
+
+With the refresh stand-in of ``ota1_ac`` at the cell's 100 fF instead of 50 fF, the first OTA's common-mode
+margin was 49.0 deg at tt on its extraction and 48.8 deg at ff, 1.32 V, 125 C on the schematic (46.1 deg
+extracted), short of the 55 deg design target. Three changes were tried and not kept before the one that went in
+(design note, Common-mode feedback of the OTAs). Every figure is ``ota1_ac`` on the schematic from hand runs of
+the bench's deck, unless marked.
+
+- A capacitor from ctrl to ground lowered the crossover but cost margin in the integration phase: 48.9 deg with
+  200 fF and 45.4 deg with 500 fF at tt, against 49.7 deg without it. Cause: the refresh conductance and the sense
+  caps put a lagging pole and zero near 0.6 and 3 MHz, and a lower crossover comes closer to them. Not kept.
+- The CMFB mirror (MPD, MSP, MSN) at L = 0.5 um and ratio 2 gave 62.0 deg at tt and 60.3 deg at ff, 1.32 V,
+  125 C, but the fold's load lost output resistance: 63.6 dB and a swing gain of 47.3 dB at ff, and with the
+  tail cascode and the common mode centred, 60.8 dB and 43.0 dB, under the 45 dB of ``ota1_swing_gain``. Not kept.
+- L = 0.75 um at ratio 2 with MNC at 20 um and 150 fF sense caps kept the gain (63.4 dB at ff) but gave 54.7 deg
+  at ss, 1.08 V, -40 C with best-case passives. Not kept.
+
+First OTA's common mode against the supply
+------------------------------------------
+
+``ota1_ac`` put x1's common mode 13.5 mV above vocm at tt, 1.08 V, 125 C and 3.9 mV at 1.32 V (-40 mV/V, and
+-34 mV/V at 27 C). ``cm_recovery`` gave 17.0 mV at ff, 1.08 V, 125 C (schematic,
+``build/run-base-cmrec-ff108``).
+
+- Tried first, not kept: wide-swing PMOS cascodes on XMPR and XMPB2 from a local diode. vcmr still moved by
+  8.7 mV from 1.08 to 1.32 V at 125 C, as without them. Cause: the bias current itself rises about 11 % over that
+  range, and XMPR, XMPB2 and the sinks follow it alike, while the tail rose 18 % because XMNP2's drain (vp2)
+  follows the supply. The fold then needs the same CMFB current while the replica's grows, so ctrl moves
+  against vcmr.
+- Fix: a cascode on XMNP2 (gate vnc), which holds its drain near 0.25 V, and the fold's fixed share raised to
+  20 uA to centre the common mode. The sensitivity is -15 mV/V at 125 C and -7 mV/V at 27 C. At 1.08 V and
+  125 C the cascode is out of saturation (Vds - Vdsat of -68 mV at ff and -112 mV at ss, ``ota1_headroom``), so
+  there the tail follows the supply again, within the 10 mV that the rows allow.

@@ -132,19 +132,19 @@ it into a current, and a PMOS mirror (MPD into MSP and MSN) adds that current to
      - First OTA
      - Second OTA
    * - CMFB share of the fold current at tt
-     - 40 uA of 50 uA (mirror ratio 2)
+     - 40 uA of 60 uA (mirror ratio 1)
      - 20 uA of 25 uA (mirror ratio 1)
    * - Mirror devices
-     - 8 um and 16 um, L = 1 um
+     - 12 um, L = 0.75 um
      - 4 um, L = 0.5 um
    * - Cs, Cr
-     - 100 fF, 100 fF
+     - 150 fF, 100 fF
      - 100 fF, 100 fF
    * - Refresh across the outputs
      - p1
      - p2, so nothing meets x2 while the quantizer decides
    * - Control device and replica
-     - MNC 40 um / 2 um with a cascode (MNCC, gate on vnc); MNR 40 um / 2 um at 20 uA
+     - MNC 40 um / 2 um with a cascode (MNCC, gate on vnc); MNR 40 um / 2 um at 40 uA
      - MNC 40 um / 2 um with a cascode; MNR 20 um / 2 um at 10 uA
 
 The CMFB must be able to turn the output stage off with the input pair cut off, because the summing nodes follow
