@@ -55,8 +55,8 @@ XMPD cmp cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd
 XML ctrl vnc vcmr vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * SWITCHED-CAPACITOR CMFB
-XCSP outp ctrl cap_cmim w=10u l=10u   ; 150 fF sense, more of the output swing on ctrl above the refresh corner
-XCSN outn ctrl cap_cmim w=10u l=10u
+XCSP outp ctrl cap_cmim w=11.55u l=11.55u   ; 200 fF sense, more of the output swing on ctrl above the refresh corner
+XCSN outn ctrl cap_cmim w=11.55u l=11.55u
 XCRP tp bp cap_cmim w=8.165u l=8.165u   ; 100 fF refresh
 XCRN tn bn cap_cmim w=8.165u l=8.165u
 * Charge that the ctrl-side switches leave on ctrl moves the output common mode by q/2Cs, so they are

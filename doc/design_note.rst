@@ -138,7 +138,7 @@ it into a current, and a PMOS mirror (MPD into MSP and MSN) adds that current to
      - 12 um, L = 0.75 um
      - 4 um, L = 0.5 um
    * - Cs, Cr
-     - 150 fF, 100 fF
+     - 200 fF, 100 fF
      - 100 fF, 100 fF
    * - Refresh across the outputs
      - p1
