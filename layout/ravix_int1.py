@@ -5,15 +5,15 @@ import klayout.db as db
 # Device, length, total width, fingers and nets, as in the schematics. Nets are d g s b for MOS,
 # top bottom for capacitors and the two ends for resistors.
 OTA1 = {
-    "XMT": ("pmos", "2u", "96u", 16, "tail vp2 vdd vdd"),
+    "XMT": ("pmos", "2u", "114u", 19, "tail vp2 vdd vdd"),
     "XM1": ("pmos", "0.5u", "160u", 16, "fp inp tail tail"),
     "XM2": ("pmos", "0.5u", "160u", 16, "fn inn tail tail"),
     "XM3": ("nmos", "2u", "136u", 14, "fp vn2 vss vss"),
     "XM4": ("nmos", "2u", "136u", 14, "fn vn2 vss vss"),
     "XM3C": ("nmos", "1u", "20u", 4, "xp vnc fp vss"),
     "XM4C": ("nmos", "1u", "20u", 4, "xn vnc fn vss"),
-    "XMTP": ("pmos", "1u", "8u", 2, "xp vbp vdd vdd"),
-    "XMTN": ("pmos", "1u", "8u", 2, "xn vbp vdd vdd"),
+    "XMTP": ("pmos", "1u", "4u", 1, "xp vbp vdd vdd"),
+    "XMTN": ("pmos", "1u", "4u", 1, "xn vbp vdd vdd"),
     "XMSP": ("pmos", "0.75u", "12u", 4, "xp cmp vdd vdd"),
     "XMSN": ("pmos", "0.75u", "12u", 4, "xn cmp vdd vdd"),
     "XM5": ("pmos", "0.5u", "120u", 16, "outp xp vdd vdd"),
@@ -30,7 +30,7 @@ OTA1 = {
     "XMNB": ("nmos", "1u", "4u", 1, "vnc vnc nb vss"),
     "XMNBS": ("nmos", "2u", "8u", 2, "nb nb vss vss"),
     "XMPR": ("pmos", "1u", "16u", 4, "vcmr vbp vdd vdd"),
-    "XMNR": ("nmos", "2u", "40u", 8, "vcmr vcmr vss vss"),
+    "XMNR": ("nmos", "2u", "45u", 9, "vcmr vcmr vss vss"),
     "XMNP2": ("nmos", "1u", "2u", 1, "np2 vbn vss vss"),
     "XMNP2C": ("nmos", "0.5u", "4u", 1, "vp2 vnc np2 vss"),
     "XMPP2": ("pmos", "2u", "6u", 1, "vp2 vp2 vdd vdd"),
@@ -395,12 +395,12 @@ def draw_ota(layout):
     block.mos_row(t, [("XM3C", 4), ("XM4C", 4), ("XMNB", 1), ("XMNP2", 1), ("XMNP2C", 1), ("XRZP", 1), ("XRZN", 1)], "nmos", "vss")
 
     # PMOS loads, output drivers and bias
-    block.mos_row(t, [("XMT", 16), ("XM5", 8), ("XM6", 8), ("XM6", 8), ("XM5", 8),
-                      ("XMTP", 2), ("XMTN", 2), ("XMPB2", 1), ("XMPB", 1), ("XMPP2", 1)], "pmos", "vdd")
+    block.mos_row(t, [("XMT", 19), ("XM5", 8), ("XM6", 8), ("XM6", 8), ("XM5", 8),
+                      ("XMTP", 1), ("XMTN", 1), ("XMPB2", 1), ("XMPB", 1), ("XMPP2", 1)], "pmos", "vdd")
 
     # CMFB
     block.mos_row(t, [("XMSP", 2), ("XMSN", 2), ("XMSN", 2), ("XMSP", 2), ("XMPD", 4), ("XMPR", 4)], "pmos", "vdd")
-    block.mos_row(t, [("XMNC", 8), ("XMNR", 8), ("XMNCC", 4), ("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)]
+    block.mos_row(t, [("XMNC", 8), ("XMNR", 9), ("XMNCC", 4), ("XML", 1)] + [("XS%d" % k, 1) for k in range(1, 9)]
                   + [("XDC", 1)], "nmos", "vss")
 
     # Miller and CMFB capacitors
