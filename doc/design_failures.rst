@@ -352,7 +352,22 @@ First OTA's common mode against the supply
   range, and XMPR, XMPB2 and the sinks follow it alike, while the tail rose 18 % because XMNP2's drain (vp2)
   follows the supply. The fold then needs the same CMFB current while the replica's grows, so ctrl moves
   against vcmr.
-- Fix: a cascode on XMNP2 (gate vnc), which holds its drain near 0.25 V, and the fold's fixed share raised to
-  20 uA to centre the common mode. The sensitivity is -15 mV/V at 125 C and -7 mV/V at 27 C. At 1.08 V and
-  125 C the cascode is out of saturation (Vds - Vdsat of -68 mV at ff and -112 mV at ss, ``ota1_headroom``), so
+- Fix: a cascode on XMNP2 (gate vnc), which holds its drain near 0.25 V, with the replica resized to centre the
+  common mode (design note, First OTA's common-mode loop). At 1.08 V and 125 C the cascode is out of saturation
+  (Vds - Vdsat of -68 mV at ff and -112 mV at ss, hand runs of ``ota1_headroom``), so
   there the tail follows the supply again, within the 10 mV that the rows allow.
+
+First-integrator noise after the CMFB change
+--------------------------------------------
+
+The first cut of the new loop (mirror ratio 1 at L = 0.75 um with a 40 uA share and a 20 uA fixed share) gave
+``int1_noise_snr`` of 69.64 dB at ff, 1.32 V, 125 C and 71.18 dB at tt on the extraction
+(``build/run-f2-int1noise-*``), against 69.87 and 71.40 dB for the design before it (``build/run-base-int1noise-*``).
+
+- Cause: the per-device summary at 1 MHz put the share devices XMSP and XMSN first, with 45 % more thermal and
+  87 % more flicker noise than at L = 1 um. The tail had also lost about 6 % to the cascode on XMNP2, which
+  lowers the pair's gm and adds to the fold current.
+- Tried, not kept: the fixed share back at 10 uA and a 17-finger tail gave 69.73 dB at ff
+  (``build/run-n2-int1noise-ff``), 18 fingers 69.82 dB (``build/run-n3-int1noise-ff``).
+- Fix: a 19-finger tail (190 uA at tt) and a share of 35 uA, with the replica MNR at 9 fingers. It gives 69.92,
+  72.98 and 71.46 dB at ff, ss and tt (``build/run-n4-int1noise-*``), against 69.87, 72.88 and 71.40 dB.

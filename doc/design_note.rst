@@ -187,8 +187,8 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - -9.2 mV, -13.7 mV
      - -6.2 mV, -15.4 mV
 
-Every start returns within 250 ns, five cycles. The steady common modes are within 10 mV at tt and ss, but not at
-ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
+The table predates the first OTA's common-mode redesign below. Every start returns within 250 ns, five cycles.
+The steady common modes are within 10 mV at tt and ss, but not at ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
 second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C. What is left is the
 supply and temperature dependence of the fold currents against the replica, which the CMFB turns into a ctrl
 offset, and the part of the refresh switches' charge that the dummy does not take back. The second OTA's dummy
@@ -196,9 +196,137 @@ at the full width of its switches gave -16.8 mV at tt, at half width 16.5 mV at 
 size meets 10 mV at every corner with this control stage.
 
 The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The first
-OTA's are 51.3 to 52.4 degrees at tt, ss and ff on the schematic and 46.6 to 50.4 degrees on its extraction
-(layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
+OTA's are given below. The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
 over tt, ss, ff and ff at 1.08 V, 125 C in its three states, the worst in the refresh phase at ss.
+
+First OTA's common-mode loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The refresh stand-in of ``ota1_ac``, ``model_gain`` and ``design/ota1_headroom`` is 2·fs·Cr with the cell's own
+Cr, which ``make layout`` reads from XCRP into ``build/layout/ravix_ota1_refresh.spice``. The benches had typed
+50 fF against the cell's 100 fF. With 100 fF the first OTA's margin was 49.0 degrees at tt on its extraction
+(``build/run-base-ota1ac-tt``) and 46.1 degrees at ff, 1.32 V, 125 C (``build/run-e100-ota1ac-ff``), short of
+the 55 degrees we design for. The loop was reworked as follows:
+
+- The CMFB mirror runs at ratio 1 at L = 0.75 um (MPD, MSP and MSN 12 um each), with MNC carrying the whole
+  share. The cmp node's pole had been the largest lag near the 20 to 30 MHz crossover.
+- The sense caps are 200 fF. Above the pole and zero that the refresh conductance makes with the ctrl node
+  (about 0.6 and 3 MHz), more of the output swing then reaches ctrl against MNC's gate capacitance.
+- XMNP2 has a cascode with its gate on vnc, for the supply tracking below.
+- The tail is 19 fingers of XMPP2's 6 um (190 uA at tt), so the share is 35 uA of a 45 uA fold load. The
+  share devices at L = 0.75 um are noisier, and the smaller share keeps the first integrator's noise where it
+  was. The replica MNR is 9 fingers of MNC's 5 um at 40 uA, which centres the common mode.
+
+Before the change the output common mode of x1 followed the supply at -40 mV/V at 125 C and -34 mV/V at 27 C
+(``ota1_ac`` on the schematic, tt models at 1.08 and 1.32 V). The bias current itself rises about 11 % over
+that range, and the replica (XMPR), XMPB2 and the sinks follow it alike, but the tail rose 18 % because XMNP2's
+drain (vp2) follows the supply. The fold then needed the same CMFB current while the replica's grew, so ctrl
+fell against vcmr. With the cascode it is -21 mV/V at 125 C and -11 mV/V at 27 C (same runs). The cascode
+leaves saturation at 1.08 V and 125 C (``ota1_headroom``), so there the tail follows the supply again, within
+the margin below.
+
+The change adds 35 uA at tt (812 against 777 uA in ``ota1_ac``), 42 uW at 1.2 V.
+
+The figures below are on the first integrator's extraction, from ``signoff sim signoff/ravix.toml ota1_ac``
+and ``cm_recovery`` at the locked corners (``build/run-n4-*``) and from hand runs of the ``ota1_ac`` deck on the
+same extraction at the crossings (``build/exp/e6-*``). The exception is ``cm_recovery`` at the crossings, which
+``signoff/crossings.toml`` runs on the first OTA's schematic (``build/run-n4-cmrec-*``). The x1 columns give
+cm1_error_mv, the worst of the last two cycles' phase ends, and the recovery time from the rail named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CM margin (deg)
+     - x1 in ``ota1_ac`` (mV)
+     - x1 in ``cm_recovery``, rail 1 / rail 0 (mV)
+     - Recovery, rail 1 / rail 0 (ns)
+     - DC gain (dB)
+     - int1_pm (deg)
+   * - tt
+     - 61.4
+     - +1.2
+     - 2.7 / 1.4
+     - 250 / 100
+     - 71.7
+     - 68.6
+   * - ss_1p08v_m40c
+     - 61.5
+     - +3.2
+     - 3.3 / 2.9
+     - 250 / 100
+     - 73.3
+     - 70.7
+   * - ff_1p32v_125c
+     - 60.2
+     - +0.0
+     - 2.0 / 2.2
+     - 250 / 100
+     - 67.0
+     - 67.4
+   * - ss_1p08v_125c
+     - 62.2
+     - +7.1
+     - 6.4 / 6.1
+     - 250 / 100
+     - 68.3
+     - 76.6
+   * - ff_1p32v_m40c
+     - 59.4
+     - -0.8
+     - 2.1 / not run
+     - 300 / not run
+     - 72.9
+     - 62.3
+   * - ff_1p08v_125c
+     - 58.3
+     - +4.7
+     - 5.5 / 5.4
+     - 250 / 150
+     - 66.2
+     - 69.4
+   * - ss_1p32v_m40c
+     - 63.1
+     - +1.1
+     - 3.0 / not run
+     - 250 / not run
+     - 74.3
+     - 69.4
+   * - ss_1p32v_125c
+     - 64.1
+     - +1.2
+     - 1.9 / not run
+     - 200 / not run
+     - 70.0
+     - 74.4
+   * - ff_1p08v_m40c
+     - 58.3
+     - +1.3
+     - 2.9 / 1.1
+     - 250 / 100
+     - 72.0
+     - 63.6
+   * - tt_1p08v_125c
+     - 60.4
+     - +5.4
+     - 4.9 / not run
+     - 250 / not run
+     - 67.8
+     - 73.1
+   * - ss_bcs_1p08v_m40c
+     - 57.6
+     - +3.6
+     - 4.0 / 3.1
+     - 200 / 100
+     - 72.5
+     - 63.6
+   * - ff_wcs_1p32v_125c
+     - 65.0
+     - -0.2
+     - 0.4 / not run
+     - 150 / not run
+     - 68.1
+     - 74.5
 
 Device headroom
 ---------------
@@ -214,13 +342,13 @@ phase as in ``ota1_ac`` and ``ota2_ac``.
      - First OTA, least margin
      - Second OTA, least margin
    * - tt
-     - 95 mV (MNCC)
+     - 105 mV (MNP2C)
      - 89 mV (MNCC)
    * - ss, 1.08 V, -40 C
-     - -16 mV (MNCC), then 89 mV (fold cascodes)
+     - 7 mV (MNCC), then 17 mV (MNP2C)
      - -17 mV (MNCC), then 87 mV (fold cascodes)
    * - ff, 1.32 V, 125 C
-     - 32 mV (replica MNR), 75 mV (output sinks)
+     - 47 mV (MNB2), 57 mV (replica MNR)
      - 30 mV (MNB2), 32 mV (replica MNR)
 
 The CMFB cascode MNCC is 16 mV into triode at ss, 1.08 V, -40 C, where the PMOS diode of the mirror leaves little
@@ -228,8 +356,9 @@ room above it. It still holds MNC's drain within a few tens of millivolts there,
 6.2 mV of vocm at that corner (``cm_recovery``). A narrower cascode (5 um) was saturated there but limited the
 CMFB current so far that the first integrator latched low at ff, 1.08 V, 125 C, so the 20 um device stays.
 With the OTA redrawn in wider fingers and XMNB2 at 10 um, ``signoff sim design/headroom.toml ota1_headroom
---corner ss_1p08v_m40c --schematic`` gives MNCC 19 mV into triode and the fold cascodes 83 mV of margin; the
-other corners were not rerun.
+--corner ss_1p08v_m40c --schematic`` gave MNCC 19 mV into triode and the fold cascodes 83 mV of margin. The
+first OTA's column is now the reworked common-mode loop (``build/run-n4-headroom-*``). At 1.08 V and 125 C
+MNP2C and MNCC leave saturation, by 68 and 29 mV at ff and 112 and 97 mV at ss (hand runs of the same deck).
 
 Comparators
 -----------

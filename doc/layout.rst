@@ -45,7 +45,7 @@ The OTA rows, from the pins up:
    * - output sinks, two rows
      - XM7, XM8
    * - cascodes and zero resistors
-     - XM3C, XM4C, XMNB, XMNP2, XRZP, XRZN
+     - XM3C, XM4C, XMNB, XMNP2, XMNP2C, XRZP, XRZN
    * - PMOS loads, output drivers and bias
      - XMT, XM5, XM6, XMTP, XMTN, XMPB2, XMPB, XMPP2
    * - CMFB, PMOS and NMOS
@@ -62,9 +62,9 @@ Matching
 - The input pair is interdigitated as ABBAABBA in units of 4 fingers of 10 um.
 - The fold sinks (XM3, XM4) and output sinks (XM7, XM8) are cross-coupled over two rows (AB above BA), in units of
   7 fingers of 9.7 um and 10 fingers of 10 um. XM5 and XM6 are ABBA in units of 8 fingers of 7.5 um, and the CMFB
-  pair XMSP and XMSN ABBA in units of 2 fingers of 4 um.
+  pair XMSP and XMSN ABBA in units of 2 fingers of 3 um.
 - A mirror's fingers are as wide as its reference's: the vn2 sinks (XM3, XM4, XM7, XM8) about 10 um like XMNB2,
-  the tail XMT 6 um like XMPP2, the CMFB pair 4 um like XMPD, and XMNC like its replica XMNR (5 um). In the kit's
+  the tail XMT 6 um like XMPP2, the CMFB pair 3 um like XMPD, and XMNC like its replica XMNR (5 um). In the kit's
   model the threshold depends on finger width, so a mirror drawn in wider fingers than its reference carries a
   different ratio (doc/design_failures.rst, Finger width and mirror ratio).
 - Fingers are at most 10 um wide where a row carries few nets and 5 to 6 um where it carries many, so that every
@@ -113,7 +113,7 @@ Results
 
 ``signoff/int1.toml`` (kind analog, its own three corners) holds ``ravix_int1`` to the kit's DRC deck, LVS and one
 row on the extracted integrator alone, the settling step of ``benches/int1_drawn_step.sp``. Its figures, from
-``signoff run signoff/int1.toml``:
+``signoff run signoff/int1.toml -j 1`` with the first OTA's reworked common-mode loop (``build/run-n4-int1``):
 
 .. list-table::
    :header-rows: 1
@@ -123,15 +123,15 @@ row on the extracted integrator alone, the settling step of ``benches/int1_drawn
    * - DRC (kit's KLayout deck, density and antenna rules not run)
      - 0 errors
    * - LVS
-     - 95 devices and 18 ports match
+     - 96 devices and 18 ports match
    * - Area
-     - 274 um x 514 um (1.41e5 um2)
+     - 276 um x 548 um (1.52e5 um2)
    * - Settling error 20 ns into p2, extracted, tt / ss_1p08v_m40c / ff_1p32v_125c
-     - 0.0029 / 0.038 / 0.0039 %
+     - 0.0030 / 0.015 / 0.0049 %
    * - Planted fault ``cap_wrong_plate`` (one Ci1 unit with its plates exchanged)
      - caught by LVS
-   * - Time of the whole run (``-j 2``)
-     - 356 s, 581 s of CPU
+   * - Time of the whole run (``-j 1``)
+     - 425 s
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
@@ -201,6 +201,9 @@ The same deck on the schematics (``--schematic``) gives 74.7 degrees of loop mar
 common-mode margin at tt, so the layout costs about 5 degrees of loop margin and 3 to 4 degrees of common-mode
 margin. With the extracted wiring capacitance of both leaves removed by hand, the extraction gives 78.2 and
 52.6 / 52.2 degrees, so the loss is in the wiring.
+
+The table is from the drawn core's first landing, with a 50 fF refresh stand-in. The reworked common-mode loop
+and its extracted figures are in the design note (First OTA's common-mode loop).
 
 Note that the p1 common-mode margin depends strongly on the loads at the leaves' boundary. With the estimated wire
 loads of the schematic deck (30 fF on gp and gn, 40 fF on outp and outn) the schematic gives 71.4 degrees in p1,
