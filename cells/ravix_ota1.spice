@@ -15,7 +15,7 @@ XM3C xp vnc fp vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 XM4C xn vnc fn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 XMTP xp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA fixed part of the fold load
 XMTN xn vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMSP xp cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u   ; 45 uA CMFB share, the MNC current; short L for the cmp pole
+XMSP xp cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u   ; 35 uA CMFB share, the MNC current; short L for the cmp pole
 XMSN xn cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u
 
 * OUTPUT STAGE
@@ -40,14 +40,14 @@ XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
 XMPR vcmr vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u   ; 40 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=45u l=2u ng=9 as=13.5p ad=13.5p ps=91.35u pd=91.35u   ; MNC's 8 fingers and one, for the 35 uA that MNC carries; long, so vcmr sits below the switch limit when cold
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=45u l=2u ng=9 as=13.5p ad=13.5p ps=91.35u pd=91.35u   ; one finger more than MNC, as the replica's 40 uA stands for MNC's 35 uA; long, so vcmr sits below the switch limit when cold
 XMNP2 np2 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; 10 uA
 XMNP2C vp2 vnc np2 vss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; holds XMNP2 off the supply, so the tail follows the bias as the sinks do
 XMPP2 vp2 vp2 vdd vdd sg13_lv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * CMFB CONTROL
-XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; 45 uA, long L keeps ctrl low
-XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 19 mV into triode at ss, -40 C (ota1_headroom, design note)
+XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=81.2u pd=81.2u   ; 35 uA, long L keeps ctrl low
+XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=12u l=0.75u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u   ; mirror ratio 1 keeps the cmp pole clear of the loop crossover
 
 * Weak path from ctrl to vcmr, open until vnc is up. It gives the CMFB capacitors a defined

@@ -339,6 +339,8 @@ the bench's deck, unless marked.
   tail cascode and the common mode centred, 60.8 dB and 43.0 dB, under the 45 dB of ``ota1_swing_gain``. Not kept.
 - L = 0.75 um at ratio 2 with MNC at 20 um and 150 fF sense caps kept the gain (63.4 dB at ff) but gave 54.7 deg
   at ss, 1.08 V, -40 C with best-case passives. Not kept.
+- Mirror ratio 1 at L = 0.75 um with 150 fF sense caps gave 56.3 to 58.2 deg at the crossings on the extraction
+  (hand runs, ``build/exp/e4-*``), too close to 55 deg. The sense caps went to 200 fF.
 
 First OTA's common mode against the supply
 ------------------------------------------
