@@ -187,13 +187,13 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - -9.2 mV, -13.7 mV
      - -6.2 mV, -15.4 mV
 
-The table predates the first OTA's common-mode redesign below. Every start returns within 250 ns, five cycles.
-The steady common modes are within 10 mV at tt and ss, but not at ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
-second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C. What is left is the
-supply and temperature dependence of the fold currents against the replica, which the CMFB turns into a ctrl
-offset, and the part of the refresh switches' charge that the dummy does not take back. The second OTA's dummy
-at the full width of its switches gave -16.8 mV at tt, at half width 16.5 mV at ff, 1.08 V, 125 C, so no dummy
-size meets 10 mV at every corner with this control stage.
+The table predates the first OTA's common-mode redesign below. Every start returns within 250 ns, five cycles. The
+steady common modes are within 10 mV at tt and ss, but not at ff: the first OTA's is 13.8 mV low on its extraction
+at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4
+mV low at ff, 1.32 V, -40 C. What is left is the supply and temperature dependence of the fold currents against the
+replica, which the CMFB turns into a ctrl offset, and the part of the refresh switches' charge that the dummy does
+not take back. The second OTA's dummy at the full width of its switches gave -16.8 mV at tt, at half width 16.5 mV
+at ff, 1.08 V, 125 C, so no dummy size meets 10 mV at every corner with this control stage.
 
 The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The first
 OTA's are given below. The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
@@ -213,7 +213,7 @@ the 55 degrees we design for. The loop was reworked as follows:
 - The sense caps are 200 fF. Above the pole and zero that the refresh conductance makes with the ctrl node
   (about 0.6 and 3 MHz), more of the output swing then reaches ctrl against MNC's gate capacitance.
 - XMNP2 has a cascode with its gate on vnc, for the supply tracking below.
-- The tail is 19 fingers of XMPP2's 6 um (190 uA at tt), so the share is 35 uA of a 45 uA fold load. The
+- The tail is 19 fingers of XMPP2's 6 um (nominally 190 uA), so the share is 35 uA of a 45 uA fold load. The
   share devices at L = 0.75 um are noisier, and the smaller share keeps the first integrator's noise where it
   was. The replica MNR is 9 fingers of MNC's 5 um at 40 uA, which centres the common mode.
 

@@ -211,5 +211,6 @@ with its crossover at 10.5 MHz, while with the 4 to 9 fF above it gives 51.2 deg
 
 With the Miller capacitors typed at a quarter of their value in the schematic and the layout script together
 (planted fault ``miller_quarter``, run as a [[fault]] of the trial configuration), the redrawn extraction gives a
-loop phase margin of 12.1, 17.1 and 9.9 degrees at tt, ss and ff. With the reworked common-mode loop the same patch, applied to a copy and
-redrawn, gives 10.5, 14.3 and 8.5 degrees (``signoff sim signoff/ravix.toml ota1_ac``, ``build/run-n4-miller-ota1ac``).
+loop phase margin of 12.1, 17.1 and 9.9 degrees at tt, ss and ff. With the reworked common-mode loop the same
+patch, applied to a copy and redrawn, gives 10.5, 14.3 and 8.5 degrees (``signoff sim signoff/ravix.toml ota1_ac``,
+``build/run-n4-miller-ota1ac``).
