@@ -274,8 +274,8 @@ cm1_error_mv, the worst of the last two cycles' phase ends, and the recovery tim
    * - ff_1p32v_m40c
      - 59.4
      - -0.8
-     - 2.1 / not run
-     - 300 / not run
+     - 2.1 / 3.3
+     - 300 / 50
      - 72.9
      - 62.3
    * - ff_1p08v_125c
@@ -288,15 +288,15 @@ cm1_error_mv, the worst of the last two cycles' phase ends, and the recovery tim
    * - ss_1p32v_m40c
      - 63.1
      - +1.1
-     - 3.0 / not run
-     - 250 / not run
+     - 3.0 / 3.1
+     - 250 / 50
      - 74.3
      - 69.4
    * - ss_1p32v_125c
      - 64.1
      - +1.2
-     - 1.9 / not run
-     - 200 / not run
+     - 1.9 / 2.2
+     - 200 / 100
      - 70.0
      - 74.4
    * - ff_1p08v_m40c
@@ -309,8 +309,8 @@ cm1_error_mv, the worst of the last two cycles' phase ends, and the recovery tim
    * - tt_1p08v_125c
      - 60.4
      - +5.4
-     - 4.9 / not run
-     - 250 / not run
+     - 4.9 / 4.5
+     - 250 / 50
      - 67.8
      - 73.1
    * - ss_bcs_1p08v_m40c
@@ -323,8 +323,8 @@ cm1_error_mv, the worst of the last two cycles' phase ends, and the recovery tim
    * - ff_wcs_1p32v_125c
      - 65.0
      - -0.2
-     - 0.4 / not run
-     - 150 / not run
+     - 0.4 / 1.6
+     - 150 / 100
      - 68.1
      - 74.5
 
