@@ -217,13 +217,12 @@ the 55 degrees we design for. The loop was reworked as follows:
   share devices at L = 0.75 um are noisier, and the smaller share keeps the first integrator's noise where it
   was. The replica MNR is 9 fingers of MNC's 5 um at 40 uA, which centres the common mode.
 
-Before the change the output common mode of x1 followed the supply at -40 mV/V at 125 C and -34 mV/V at 27 C
-(``ota1_ac`` on the schematic, tt models at 1.08 and 1.32 V). The bias current itself rises about 11 % over
-that range, and the replica (XMPR), XMPB2 and the sinks follow it alike, but the tail rose 18 % because XMNP2's
-drain (vp2) follows the supply. The fold then needed the same CMFB current while the replica's grew, so ctrl
-fell against vcmr. With the cascode it is -21 mV/V at 125 C and -11 mV/V at 27 C (same runs). The cascode
-leaves saturation at 1.08 V and 125 C (``ota1_headroom``), so there the tail follows the supply again, within
-the margin below.
+Before the change the output common mode of x1 followed the supply at -40 mV/V at 125 C and -34 mV/V at 27 C (hand
+runs of ``ota1_ac`` on the schematic, tt models at 1.08 and 1.32 V). At 125 C the bias current rises 11 % over that
+range, and the replica (XMPR), XMPB2 and the sinks follow it alike, but the tail rose 18 % because XMNP2's drain
+(vp2) follows the supply. The fold then needed the same CMFB current while the replica's grew, so ctrl fell against
+vcmr. With the cascode it is -21 mV/V at 125 C and -11 mV/V at 27 C (same runs). The cascode leaves saturation at
+1.08 V and 125 C (``ota1_headroom``), so there the tail follows the supply again, within the margin below.
 
 The change adds 35 uA at tt (812 against 777 uA in ``ota1_ac``), 42 uW at 1.2 V.
 
