@@ -30,16 +30,20 @@ def main():
              "Xs1 samp sampb vdd vss sg13g2_inv_4",
              "Xt0 topb en0 p1 vdd vss sg13g2_nand2_1",
              "Xt1 topen topb vdd vss sg13g2_inv_4",
-             "* The conversion switches stay open for the whole of cycle 0, so sample and convert never overlap",
-             "Xc0 conv en0 vdd vss sg13g2_inv_2",
+             "* The conversion switches open on p1d rise of cycle 0 and close three gates after p1d fall, one gate",
+             "* after the bottom plates leave x2. Opened on en0 alone, with the top plates floating, the bottom plates",
+             "* followed the SAR comparator's reset kick at p2 fall below ground, and the off switches to x2 conducted.",
+             "Xc0 holdb en0 p1d vdd vss sg13g2_nand2_1",
+             "Xc1 hold holdb vdd vss sg13g2_inv_2",
+             "Xc2 conv hold vdd vss sg13g2_inv_2",
              ""]
     bits = {"b5": "dac5", "b4": "dac4", "b3": "dac3", "b2": "dac2", "b1": "dac1", "b0": "dac0"}
 
     lines.append("* BIT SELECTS")
     for group, dac in bits.items():
         lines.append(f"X{group}i {dac}b {dac} vdd vss sg13g2_inv_1")
-        lines.append(f"X{group}h sel{group}hi en0 {dac}b vdd vss sg13g2_nor2_1")   # conv and bit set
-        lines.append(f"X{group}l sel{group}lo en0 {dac} vdd vss sg13g2_nor2_1")    # conv and bit clear
+        lines.append(f"X{group}h sel{group}hi hold {dac}b vdd vss sg13g2_nor2_1")   # conv and bit set
+        lines.append(f"X{group}l sel{group}lo hold {dac} vdd vss sg13g2_nor2_1")    # conv and bit clear
     lines.append("Xgh gamhi samp v1 vdd vss sg13g2_and2_1")
     lines.append("Xgl gamlo samp v1b vdd vss sg13g2_and2_1")
     lines.append("")
