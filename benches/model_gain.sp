@@ -101,7 +101,7 @@ gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 .nodeset v(xota.bp)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota.bn)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota2.tail)={0.667-0.057*(vdd-1.2)-0.687e-3*(temp_c-27)}
 .nodeset v(xota2.fp)={0.334-0.389*(vdd-1.2)+0.307e-3*(temp_c-27)} v(xota2.fn)={0.334-0.389*(vdd-1.2)+0.307e-3*(temp_c-27)} v(xota2.xp)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)}
 .nodeset v(xota2.xn)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)} v(xota2.zp)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)} v(xota2.zn)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)}
-.nodeset v(xota2.vnc)={0.717-1.247*(vdd-1.2)+1.037e-3*(temp_c-27)} v(xota2.vp2)={0.563+1.246*(vdd-1.2)-0.726e-3*(temp_c-27)} v(xota2.vn2)={0.271-0.454*(vdd-1.2)-0.016e-3*(temp_c-27)}
+.nodeset v(xota2.vnc)={0.717-1.247*(vdd-1.2)+1.037e-3*(temp_c-27)} v(xota2.vn2)={0.271-0.454*(vdd-1.2)-0.016e-3*(temp_c-27)}
 .nodeset v(xota2.nb)={0.329-0.582*(vdd-1.2)+0.489e-3*(temp_c-27)} v(xota2.ctrl)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)} v(xota2.vcmr)={0.274-0.459*(vdd-1.2)+0.002e-3*(temp_c-27)}
 .nodeset v(xota2.cmp)={0.596+1.492*(vdd-1.2)-0.805e-3*(temp_c-27)} v(xota2.cn)={0.376-0.474*(vdd-1.2)+0.679e-3*(temp_c-27)} v(xota2.bp)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)}
 .nodeset v(xota2.bn)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)}

@@ -100,7 +100,7 @@ ecs2 cs2 0 vol='v(xint2.xsc.tsp) - v(xint2.xsc.bsp) + 0.8*(v(xint2.xsc.tsp) - v(
 .nodeset v(x2p)=0.294 v(x2n)=0.294 v(xint2.xota.tail)=0.69
 .nodeset v(xint2.xota.fp)=0.334 v(xint2.xota.fn)=0.334 v(xint2.xota.xp)={vdd-0.484} v(xint2.xota.xn)={vdd-0.484}
 .nodeset v(xint2.xota.zp)={vdd-0.484} v(xint2.xota.zn)={vdd-0.484} v(xint2.xota.vnc)=0.76
-.nodeset v(xint2.xota.vp2)={vdd-0.637} v(xint2.xota.vn2)=0.271 v(xint2.xota.nb)=0.329 v(xint2.xota.ctrl)=0.269
+.nodeset v(xint2.xota.vn2)=0.271 v(xint2.xota.nb)=0.329 v(xint2.xota.ctrl)=0.269
 .nodeset v(xint2.xota.vcmr)=0.274 v(xint2.xota.cmp)={vdd-0.604} v(xint2.xota.cn)=0.376
 
 .control

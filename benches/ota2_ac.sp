@@ -2,7 +2,8 @@ OTA2 gain, loop margin in the integration and cycle-0 phases, and CMFB margin
 .param vdd=1.2
 .param ph1=0
 .param cyc0=0
-.param cr=100f
+* Refresh capacitance of the cell at this corner: area and perimeter terms of the kit's MIM model
+.param cr={cap_carea*ota2_refresh_side*ota2_refresh_side*1e12 + 160e-18*ota2_refresh_side*1e6}
 
 * SUPPLY, BIAS AND LEVELS
 vdd vdd 0 {vdd}
@@ -98,6 +99,42 @@ let vctrl = v(xota.ctrl)
 let vcmr = v(xota.vcmr)
 let vxp = v(xota.xp)
 let voutcm = (v(outp)+v(outn))/2
+
+* MIRROR RATIOS
+* Each mirror's current against its reference, over the design ratio
+let ip3 = @n.xbias.xmp3.nsg13_lv_pmos[ids]
+let inb2 = @n.xota.xmnb2.nsg13_lv_nmos[ids]
+let ipd = @n.xota.xmpd.nsg13_lv_pmos[ids]
+let ratio_mt = @n.xota.xmt.nsg13_lv_pmos[ids] / ip3 / 8
+let ratio_mpb2 = @n.xota.xmpb2.nsg13_lv_pmos[ids] / ip3
+let ratio_mpb = @n.xota.xmpb.nsg13_lv_pmos[ids] / ip3
+let ratio_mpr = @n.xota.xmpr.nsg13_lv_pmos[ids] / ip3
+let ratio_mtp = @n.xota.xmtp.nsg13_lv_pmos[ids] / ip3 / 0.5
+let ratio_mtn = @n.xota.xmtn.nsg13_lv_pmos[ids] / ip3 / 0.5
+let ratio_m3 = @n.xota.xm3.nsg13_lv_nmos[ids] / inb2 / 6.25
+let ratio_m4 = @n.xota.xm4.nsg13_lv_nmos[ids] / inb2 / 6.25
+let ratio_m7 = @n.xota.xm7.nsg13_lv_nmos[ids] / inb2 / 7
+let ratio_m8 = @n.xota.xm8.nsg13_lv_nmos[ids] / inb2 / 7
+let ratio_msp = @n.xota.xmsp.nsg13_lv_pmos[ids] / ipd
+let ratio_msn = @n.xota.xmsn.nsg13_lv_pmos[ids] / ipd
+let ratios = vector(12)
+let ratios[0] = ratio_mt
+let ratios[1] = ratio_mpb2
+let ratios[2] = ratio_mpb
+let ratios[3] = ratio_mpr
+let ratios[4] = ratio_mtp
+let ratios[5] = ratio_mtn
+let ratios[6] = ratio_m3
+let ratios[7] = ratio_m4
+let ratios[8] = ratio_m7
+let ratios[9] = ratio_m8
+let ratios[10] = ratio_msp
+let ratios[11] = ratio_msn
+let mirror_ratio_error_pct = vecmax(abs(ratios - 1)) * 100
+print ratio_mt ratio_mpb2 ratio_mpb ratio_mpr ratio_mtp ratio_mtn ratio_m3 ratio_m4 ratio_m7 ratio_m8
+print ratio_msp ratio_msn mirror_ratio_error_pct
+let outcm_error_mv = (voutcm - v(vocm)) * 1e3
+print voutcm outcm_error_mv idd_ua
 
 * DIFFERENTIAL LOOP, INTEGRATION PHASE
 ac dec 40 10 10g
