@@ -76,7 +76,9 @@ efn2 fn2 0 vol='0.25 - 0.5*(v(vt2) - v(out2p) + v(out2n))'
 lfp2 fp2 gp2 1e12
 lfn2 fn2 gn2 1e12
 rb2b xsc2b.bsp vocm 1g
-gsc2 0 xota2.ctrl cur='2*20e6*100f*(v(xota2.vcmr) + (v(out2p)+v(out2n))/2 - v(vocm) - v(xota2.ctrl))'
+* The second OTA's refresh capacitance at this corner, from the cell's side and the kit's MIM model
+.param cr2={cap_carea*ota2_refresh_side*ota2_refresh_side*1e12 + 160e-18*ota2_refresh_side*1e6}
+gsc2 0 xota2.ctrl cur='2*20e6*{cr2}*(v(xota2.vcmr) + (v(out2p)+v(out2n))/2 - v(vocm) - v(xota2.ctrl))'
 gsgp2 0 gp2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 

@@ -39,10 +39,10 @@ XMPB vnc vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 
 XMNB vnc vnc nb vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMNBS nb nb vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; second diode lifts vnc over the fold node
 XMPR vcmr vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 10 uA
-XMNR vcmr vcmr vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; half of MNC, so MNC carries 20 uA at ctrl = vcmr
+XMNR vcmr vcmr vss vss sg13_lv_nmos w=20u l=2u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; 10 uA replica of MNC in its finger width
 
 * CMFB CONTROL
-XMNC cn ctrl vss vss sg13_lv_nmos w=40u l=2u ng=10 as=12p ad=12p ps=81.2u pd=81.2u   ; 20 uA near weak inversion for gm, long L keeps ctrl low
+XMNC cn ctrl vss vss sg13_lv_nmos w=44u l=2u ng=11 as=13.2p ad=13.2p ps=88.6u pd=88.6u   ; 20 uA near weak inversion for gm, long L keeps ctrl low, 2.2 times MNR to centre the refresh offsets
 XMNCC cmp vnc cn vss sg13_lv_nmos w=20u l=1u ng=5 as=6p ad=6p ps=40.6u pd=40.6u   ; holds MNC's drain near vcmr, as the replica's; 17 mV into triode at ss, -40 C (design note)
 XMPD cmp cmp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; 1:1 mirror
 

@@ -2,7 +2,7 @@ OTA2 headroom of every device at the operating point, a design run on the schema
 .param vdd=1.2
 .param ph1=0
 .param cyc0=0
-.param cr=100f
+.param cr={cap_carea*ota2_refresh_side*ota2_refresh_side*1e12 + 160e-18*ota2_refresh_side*1e6}
 
 * SUPPLY, BIAS AND LEVELS
 vdd vdd 0 {vdd}
