@@ -321,3 +321,91 @@ got through at once (CI run of commit acab118).
 - Fix, partial: the bench starts at xtrtol 7, where two of the nine runs stopped, and repeats a stopped run at
   xtrtol 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4. In the CI run of commit c9c4d42 a
   run cost 17 to 38 CPU minutes, so the converter stays above its 10 core-minute budget.
+
+Second integrator's kick at p2 fall
+-----------------------------------
+
+``quantizer_kick`` read 3.40 mV at ff, 1.32 V, 125 C with the quantizer's own kick already small. The plan's
+cause was the channel charge of OTA2's refresh switches XS1 and XS3 as p2 falls.
+
+- Check: with XS1 and XS3 at 0.15/0.13 um on a scratch copy the kick was 2.63 mV in cycle 0 and 3.46 mV in
+  the idle cycle (2.39 mV before), so those switches were only part of it (``residue`` at ff, folders
+  ``build/run-residue-base-ff`` and ``build/run-residue-tiny-ff``). The saved waveform showed x2 stepping at
+  p2 fall by an amount that followed x2 (15 mV at -271 mV) and, in cycle 0 only, by a further 6 to 8 mV
+  whatever x2 was, then coming back through the strobe.
+- Cause, every cycle: the refresh switches' charge, which follows x2 and so is differential, and to a smaller
+  part the summing-node switches of ``ravix_sc2`` (XS3P and XS3N at 1.5 um left 0.4 to 0.6 mV in most
+  cycles).
+- Cause, cycle 0: the array's conversion switches opened on en0, which rises with the clock edge that ends p2.
+  The SAR comparator's reset at p2 fall kicks the floating top plates 0.3 to 0.5 V down, the floating bottom
+  plates followed to -0.28 V, and the bottom-plate switches to x2 conducted with their gates low.
+- Fix: the array holds its bottom plates on the references until p1d rises in cycle 0 (``make_cdac.py``), and
+  OTA2 has output dummies on the complement of p2, 2.5 um against the 2 um switches. The kick is 0.58, 0.76 and
+  0.98 mV at tt, ss and ff.
+
+Early refresh phase
+-------------------
+
+We tried opening all four p2 switches of OTA2's refresh on a phase p2e from the clock generator, which fell
+about 12 ns into p2 (an RC one-shot built as the qclk delay), so that the refresh charge decayed before the
+strobe. It took the kick to 0.71 mV at tt and 0.93 mV at ff together with the array fix.
+
+- Cause of failure: x2's common mode had not settled when p2e fell, and it drifted by a further 15 mV in the
+  rest of p2. The refresh then held the wrong level, and x2's common mode averaged +22 mV at ff against +4.5 mV
+  before. With XS1 and XS3 alone on p2e it was +64 mV, because their charge stayed on the refresh caps. A ctrl
+  dummy on the complement of p2e gave +17 mV.
+- Not kept. The RC delay spreads by 1.6 from ff to ss, so a later p2e leaves too little time at ss.
+
+Output dummies at half width
+----------------------------
+
+Half-width output dummies (1 um against the 2 um switches) left 1.03 mV at ff, 1.32 V, 125 C, full-width ones
+0.85 mV and 3 um ones 1.11 mV (with the larger zero resistor, against 0.98 mV at 2.5 um). Most of the switch
+charge goes to the output, which has far more capacitance than the refresh cap's top plate at these edge rates.
+Not kept.
+
+Second OTA's common-mode margin, second round
+---------------------------------------------
+
+The common-mode loop had 51.0 to 53.7 degrees at the locked corners and 48.6 degrees at ss with bcs passives,
+against the 55 degrees we aim at. The loop phase rises from about -210 degrees at 1 to 3 MHz to a peak near
+-128 degrees at 20 MHz and falls again above, and the crossover sits at that peak (``ota2_ac`` at ss, 1.08 V,
+-40 C, schematic).
+
+- Tried, at ss, 1.08 V, -40 C in cycle 0: 100 fF more on ctrl, 50.7 degrees (51.6 before); sense caps of 150
+  fF, 52.5; MNC degenerated to half its gm, 48.8; sense caps of 300 fF with a degenerated MNC, 53.3 to 55.7
+  but with 4 to 7 mV of DC common-mode error; output sinks at 90 uA, 52.4; 100 to 200 fF from ctrl to each fold
+  node, 35.4 to 42.5; 200 to 400 fF between the two zero nodes (differential only), unchanged.
+- The zero resistor is what moves it: at 5, 7.5, 10, 15 and 20 um of rppd the margin is 51.0, 53.9, 57.0, 63.2
+  and 69.5 degrees. The kick rises with it, to 0.85, 0.95, 0.98 (with 2.5 um dummies) and 2.32 mV at ff for
+  the first four, likely because the fold node then follows the summing-node charge at p2 fall more freely.
+- Fix, partial: 10 um (about 2.6 kohm). The margin is at least 55 degrees at the locked corners but not at every
+  crossing (table in the design note), and the kick keeps 0.02 mV of margin at ff.
+
+Second OTA's common mode against supply
+---------------------------------------
+
+The second OTA's output common mode moved by -34 mV/V at tt (``ota2_ac`` with the averaged refresh, 305.1 mV
+at 1.08 V and 296.9 mV at 1.32 V, cycle-0 state, ``build/run-ota2ac-fing-ttvdd``).
+
+- Cause: the tail took its current through a local re-mirror, XMNP2 from vbn into the diode XMPP2. XMNP2's drain
+  follows vdd while its reference XMN1 sits at Vds = Vgs, so the tail current rose 6.5% from 1.08 to 1.32 V
+  against 0.8% for the PMOS sources from vbp. The fold needed less CMFB current and ctrl fell.
+- Fix: XMT is eight of the bias cell's 4/1 um PMOS reference, taken from vbp directly, and the re-mirror is
+  gone (10 uA less). The tail, the sink replica's source XMPB2 and the ctrl replica's source XMPR now move
+  together with supply, and their changes cancel in the fold balance: -0.3 mV/V at tt on the same bench. The
+  sinks went from 26 to 25 fingers to centre the balance.
+
+Second OTA's common mode at the end of p1
+-----------------------------------------
+
+With the tail from vbp, x2's common mode was within 4 mV of vocm at the end of p2 at every extreme, but 12 to 15
+mV high at the end of p1 at ff, 1.08 V, 125 C and ff, 1.32 V, -40 C (``cm_recovery`` on the crossings, folder
+``build/run-cmrec-final-x``). The first design had the same step between the phases, 11 mV at ff, 1.08 V,
+125 C.
+
+- Cause: the ctrl-side refresh switches release their channel charge at p2 fall and XDC takes back a fixed
+  amount at p1 rise. The share that reaches ctrl changes with process and temperature, so the ctrl offset in p1
+  does too (about +11 mV at ff and hot, +3 mV at ss, -2 mV at tt on x2).
+- Fix: MNC at 11 fingers against MNR's 5 (2.2 in place of 2), which lowers both phase ends by 4 to 11 mV. x2 is
+  then within 10 mV at both phase ends at every corner and extreme that was run (design note).

@@ -145,7 +145,7 @@ it into a current, and a PMOS mirror (MPD into MSP and MSN) adds that current to
      - p2, so nothing meets x2 while the quantizer decides
    * - Control device and replica
      - MNC 40 um / 2 um with a cascode (MNCC, gate on vnc); MNR 40 um / 2 um at 20 uA
-     - MNC 40 um / 2 um with a cascode; MNR 20 um / 2 um at 10 uA
+     - MNC 44 um / 2 um with a cascode; MNR 20 um / 2 um at 10 uA
 
 The CMFB must be able to turn the output stage off with the input pair cut off, because the summing nodes follow
 the outputs through Ci, and above about 0.6 V the pair is off and the p2 switches do not conduct. The design
@@ -187,8 +187,8 @@ signoff/crossings.toml cm_recovery``); the worst of the two starts is shown.
      - -9.2 mV, -13.7 mV
      - -6.2 mV, -15.4 mV
 
-Every start returns within 250 ns, five cycles. The steady common modes are within 10 mV at tt and ss, but not at
-ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
+Every start returns within 250 ns, five cycles. The table and this paragraph are from before the second OTA's
+rework (next section). The steady common modes are within 10 mV at tt and ss, but not at ff: the first OTA's is 13.8 mV low on its extraction at ff, 1.32 V, 125 C (2.7 mV on the schematic), and the
 second OTA's is 16.5 mV high at ff, 1.08 V, 125 C and 15.4 mV low at ff, 1.32 V, -40 C. What is left is the
 supply and temperature dependence of the fold currents against the replica, which the CMFB turns into a ctrl
 offset, and the part of the refresh switches' charge that the dummy does not take back. The second OTA's dummy
@@ -197,8 +197,124 @@ size meets 10 mV at every corner with this control stage.
 
 The common-mode loops' phase margins come from the Blackman probe of ``ota1_ac`` and ``ota2_ac``. The first
 OTA's are 51.3 to 52.4 degrees at tt, ss and ff on the schematic and 46.6 to 50.4 degrees on its extraction
-(layout note). The second OTA's are 50.0 to 58.5 degrees (schematic, with ``ravix_cdac`` as the cycle-0 load)
-over tt, ss, ff and ff at 1.08 V, 125 C in its three states, the worst in the refresh phase at ss.
+(layout note). The second OTA's were 50.0 to 58.5 degrees before its rework (schematic, with ``ravix_cdac`` as the
+cycle-0 load) over tt, ss, ff and ff at 1.08 V, 125 C in its three states, the worst in the refresh phase at ss.
+
+Second OTA's mirrors, common mode and margin
+--------------------------------------------
+
+The second OTA was reworked after the review of the landed design. The figures below are schematic runs of this
+design (``signoff sim signoff/ravix.toml`` or ``signoff/crossings.toml``, bench and corner as named, folders
+``build/run-*-final*`` and ``build/run-*-v2*``).
+
+- Every mirror is drawn in its reference's finger width, because the kit sets Vth by finger width. The tail XMT
+  is eight fingers of the bias cell's 4/1 um PMOS reference, the fixed fold loads XMTP and XMTN are each two of
+  those devices in series, and the sinks and their replica XMNB2 share 5.2 um fingers (25 and 28 against 4).
+  ``ota2_ac`` prints each mirror's current against its reference over the design ratio (``ratio_mt`` and so on)
+  and the worst deviation (``mirror_ratio_error_pct``). What is left, 3.9 to 4.9% at the locked corners, is the
+  Vds difference between a mirror and its reference.
+- The tail now comes from vbp directly. Its local re-mirror from vbn had a drain that followed vdd, and the output
+  common mode moved by -38 mV/V at tt (298.5 mV at 1.08 V, 289.3 mV at 1.32 V). It now moves by -2.8 mV/V
+  (294.7 and 294.1 mV), both from ``ota2_ac`` in the cycle-0 state with the averaged refresh. The re-mirror's
+  10 uA is saved and the output sinks gained 1 uA each. The OTA draws 328 uA at tt (``ota2_ac``, its own
+  supply branch); the first design's current was not measured on the same bench.
+- MNC is 2.2 times its replica MNR. The refresh switches' charge leaves x2's common mode higher at the end of p1
+  than at the end of p2 (up to 11 mV at ff, 125 C), and the larger MNC centres the two.
+- The zero resistors are 10 um of rppd in place of 5 um. That is what the common-mode loop's margin needed
+  (design failures, Second OTA's common-mode margin, second round), and it moves the differential loop's margin
+  to 88 to 98 degrees.
+- ``ota2_ac`` takes its averaged refresh from the cell's ``ota2_refresh_side`` and the kit's MIM model, so the
+  stand-in follows the capacitor at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - quantizer_kick (mV)
+     - residue_error (LSB)
+     - ota2_cm_pm (deg)
+     - x2 common mode, worst phase end (mV)
+     - int2_pm (deg)
+   * - tt
+     - 0.58 (a)
+     - 0.015 (a)
+     - 57.5
+     - 7.1
+     - 92.3
+   * - ss, 1.08 V, -40 C
+     - 0.76 (a)
+     - 0.062 (a)
+     - 56.4
+     - 8.7
+     - 87.6
+   * - ff, 1.32 V, 125 C
+     - 0.98
+     - 0.158
+     - 57.4
+     - 6.9
+     - 97.6
+   * - ss, 1.08 V, 125 C
+     - 0.53
+     - 0.063
+     - 57.4
+     - 5.7 (b)
+     - 93.3
+   * - ss, 1.32 V, -40 C
+     - 0.70
+     - 0.012
+     - 59.0
+     - 3.3 (b)
+     - 89.9
+   * - ss, 1.32 V, 125 C
+     - 0.38
+     - 0.008
+     - 60.2
+     - 7.6 (b)
+     - 94.3
+   * - ff, 1.08 V, -40 C
+     - 0.79
+     - 0.044
+     - 54.5
+     - 3.6 (b)
+     - 92.0
+   * - ff, 1.08 V, 125 C
+     - 0.39
+     - 0.077
+     - 55.1
+     - 6.8 (b)
+     - 97.2
+   * - ff, 1.32 V, -40 C
+     - 0.60
+     - 0.022
+     - 56.3
+     - 7.0 (b)
+     - 93.9
+   * - tt, 1.08 V, 125 C
+     - not run
+     - not run
+     - 56.4
+     - 6.3 (b)
+     - 95.0
+   * - ss, bcs passives, 1.08 V, -40 C
+     - not run
+     - not run
+     - 52.6
+     - 3.2 (b)
+     - 86.6
+   * - ff, wcs passives, 1.32 V, 125 C
+     - not run
+     - not run
+     - 61.2
+     - 7.4 (b)
+     - 98.2
+
+The kick and residue come from ``residue``, the margins from ``ota2_ac`` and the common mode (``cm2_error_mv``)
+from ``cm_recovery``, worst of both rails at the locked corners. Every start is back within 250 ns. (a) was run
+with MNC at 10 fingers, before the last step above, which moves only the common mode. (b) rail 1 only.
+
+The common-mode loop keeps at least 55 degrees at the locked corners, but not at ss with bcs passives (52.6
+degrees) and ff, 1.08 V, -40 C (54.5 degrees), still above the 45 degrees of ``ota2_cm_pm_crossings``. A larger
+zero resistor would reach 55 degrees there, and costs the kick its margin at ff (design failures).
 
 Device headroom
 ---------------
@@ -304,36 +420,48 @@ The figures below are from ``signoff sim signoff/ravix.toml quantizer sarcomp --
      - 3.68 ns
    * - quantizer_kick_mv, cycle 0
      - 1 mV
-     - 1.54 mV
-     - 1.24 mV
-     - 2.76 mV
+     - 0.58 mV
+     - 0.76 mV
+     - 0.98 mV
    * - quantizer_kick_idle_mv, cycle 4
      -
-     - 0.60 mV
-     - 0.62 mV
-     - 3.10 mV
+     - 0.72 mV
+     - 0.59 mV
+     - 1.71 mV
    * - residue_error_lsb
      - 0.5 LSB
-     - 0.065 LSB
-     - 0.235 LSB
-     - 0.118 LSB
+     - 0.015 LSB
+     - 0.062 LSB
+     - 0.184 LSB
    * - array_connect_ns
      - at least 5 ns
-     - 10.1 ns
-     - 13.4 ns
-     - 8.3 ns
+     - 9.8 ns
+     - 11.5 ns
+     - 9.1 ns
    * - cdac_gain
      -
      - 0.682
      - 0.688
-     - 0.673
+     - 0.672
 
-The kick fell from 5.1, 5.6 and 4.1 mV but still misses the row at every corner, and the part that is left is
-not all the quantizer's. With the quantizer's inputs taken from x2 through ideal unity-gain buffers, so that
-it cannot disturb x2 at all, hand runs of the residue deck still read 1.42 mV at ss, 1.08 V, -40 C and 3.62 mV
-at ff, 1.32 V, 125 C (0.61 and 2.83 mV in the idle cycle). Something else moves x2 differentially in the first
-3 ns after qclk rises, and it has not been found yet. A smaller preamplifier pair (4/0.5 um) and latch pair (1/0.2 um) gave 3.12 mV
-at ff, no better. The SAR ramp at ss, 1.08 V, -40 C gives 0 LSB (gain 0.999, offset 0.09 LSB, 533 CPU seconds).
+The preamplifier took the kick from 5.1, 5.6 and 4.1 mV to 1.54, 1.24 and 2.76 mV, and a smaller preamplifier
+pair (4/0.5 um) and latch pair (1/0.2 um) gave 3.12 mV at ff, no better. With the quantizer's inputs on ideal
+unity-gain buffers the residue deck still read 1.42 mV at ss and 3.62 mV at ff, so most of what was left came
+from the second integrator. x2 was still recovering at the strobe from two steps at p2 fall, 1.6 to 1.9 ns
+earlier:
+
+- the channel charge of OTA2's refresh switches, which follows x2 and is therefore differential (up to 15 mV at
+  -271 mV of x2 at ff),
+- in cycle 0 only, a further 6 to 8 mV from the array. Its conversion switches opened on en0 at the clock edge
+  that ends p2, just as the SAR comparator's reset kicked the floating top plates down, and the floating bottom
+  plates followed to -0.28 V, where the bottom-plate switches to x2 conduct.
+
+The array now holds its bottom plates on the references until p1d rises in cycle 0, and OTA2 has dummies on
+its outputs on the complement of p2 (design failures, Second integrator's kick at p2 fall). The figures in the
+table are from ``signoff sim signoff/ravix.toml residue --corner C`` on this design (folders
+``build/run-residue-final-C``). What is left (0.6 to 0.8 mV in most cycles at ff) appears to follow v1 and the
+width of the summing-node switches in ``ravix_sc2`` (0.4 to 0.6 mV with them at 1.5 um), and the row keeps
+little margin at ff. The SAR ramp at ss, 1.08 V, -40 C gives 0 LSB (gain 0.999, offset 0.09 LSB, 533 CPU seconds).
 
 Noise and distortion budget
 ---------------------------
