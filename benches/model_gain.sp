@@ -78,7 +78,9 @@ efn2 fn2 0 vol='0.25 - 0.5*(v(vt2) - v(out2p) + v(out2n))'
 lfp2 fp2 gp2 1e12
 lfn2 fn2 gn2 1e12
 rb2b xsc2b.bsp vocm 1g
-gsc2 0 xota2.ctrl cur='2*20e6*100f*(v(xota2.vcmr) + (v(out2p)+v(out2n))/2 - v(vocm) - v(xota2.ctrl))'
+* The second OTA's refresh capacitance at this corner, from the cell's side and the kit's MIM model
+.param cr2={cap_carea*ota2_refresh_side*ota2_refresh_side*1e12 + 160e-18*ota2_refresh_side*1e6}
+gsc2 0 xota2.ctrl cur='2*20e6*{cr2}*(v(xota2.vcmr) + (v(out2p)+v(out2n))/2 - v(vocm) - v(xota2.ctrl))'
 gsgp2 0 gp2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 
@@ -103,7 +105,7 @@ gsgn2 0 gn2 cur='20e6*0.45p*(v(vicm) - (v(gp2)+v(gn2))/2)'
 .nodeset v(xota.bp)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota.bn)={0.270-0.456*(vdd-1.2)+0.002e-3*(temp_c-27)} v(xota2.tail)={0.667-0.057*(vdd-1.2)-0.687e-3*(temp_c-27)}
 .nodeset v(xota2.fp)={0.334-0.389*(vdd-1.2)+0.307e-3*(temp_c-27)} v(xota2.fn)={0.334-0.389*(vdd-1.2)+0.307e-3*(temp_c-27)} v(xota2.xp)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)}
 .nodeset v(xota2.xn)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)} v(xota2.zp)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)} v(xota2.zn)={0.716+1.131*(vdd-1.2)+0.271e-3*(temp_c-27)}
-.nodeset v(xota2.vnc)={0.717-1.247*(vdd-1.2)+1.037e-3*(temp_c-27)} v(xota2.vp2)={0.563+1.246*(vdd-1.2)-0.726e-3*(temp_c-27)} v(xota2.vn2)={0.271-0.454*(vdd-1.2)-0.016e-3*(temp_c-27)}
+.nodeset v(xota2.vnc)={0.717-1.247*(vdd-1.2)+1.037e-3*(temp_c-27)} v(xota2.vn2)={0.271-0.454*(vdd-1.2)-0.016e-3*(temp_c-27)}
 .nodeset v(xota2.nb)={0.329-0.582*(vdd-1.2)+0.489e-3*(temp_c-27)} v(xota2.ctrl)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)} v(xota2.vcmr)={0.274-0.459*(vdd-1.2)+0.002e-3*(temp_c-27)}
 .nodeset v(xota2.cmp)={0.596+1.492*(vdd-1.2)-0.805e-3*(temp_c-27)} v(xota2.cn)={0.376-0.474*(vdd-1.2)+0.679e-3*(temp_c-27)} v(xota2.bp)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)}
 .nodeset v(xota2.bn)={0.269-0.567*(vdd-1.2)+0.136e-3*(temp_c-27)}
