@@ -37,4 +37,20 @@ Xisb sb outb vdd vss sg13g2_inv_1
 Xnandq q sb qb vdd vss sg13g2_nand2_2   ; drive 2 for eight DAC select inputs and wiring
 Xnandqb qb sa q vdd vss sg13g2_nand2_2
 
+* WIRE LOADS
+* From a floorplan of the cell, about 12 by 20 um with the preamplifier's resistors beside it, at about
+* 0.1 fF per um of Metal1 and Metal2 run. Without them the latch nodes carry junction charge only, and their
+* edges are the fastest in the loop.
+XWclkb clkb vss cparasitic c=3f   ; tail and four reset gates, 30 um
+XWs s vss cparasitic c=1f         ; pair sources, 10 um
+XWop op vss cparasitic c=2f       ; load resistor to the latch pair, 20 um
+XWon on vss cparasitic c=2f
+XWtail tail vss cparasitic c=1f   ; tail drain to both pair sources, 10 um
+XWdp dp vss cparasitic c=1f       ; pair drain, cascode source and reset, 8 um
+XWdn dn vss cparasitic c=1f
+XWouta outa vss cparasitic c=1.5f ; cross-coupled gates, reset and inverter, 15 um
+XWoutb outb vss cparasitic c=1.5f
+XWsa sa vss cparasitic c=1f       ; inverter to the NAND latch, 8 um
+XWsb sb vss cparasitic c=1f
+
 .ends

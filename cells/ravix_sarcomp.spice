@@ -31,4 +31,16 @@ Xisb sb outb vdd vss sg13g2_inv_1
 Xnandq q sb qb vdd vss sg13g2_nand2_1   ; drives one SAR logic input
 Xnandqb qb sa q vdd vss sg13g2_nand2_1
 
+* WIRE LOADS
+* From a floorplan of the cell, about 20 by 30 um around the 24 um pair, at about 0.1 fF per um of Metal1
+* and Metal2 run. Without them the latch nodes carry junction charge only.
+XWclkb clkb vss cparasitic c=4f   ; tail and four reset gates, 40 um
+XWtail tail vss cparasitic c=2f   ; tail drain to both pair sources, 20 um
+XWdp dp vss cparasitic c=1.5f     ; pair drain, cascode source and reset, 15 um
+XWdn dn vss cparasitic c=1.5f
+XWouta outa vss cparasitic c=2f   ; cross-coupled gates, reset and inverter, 20 um
+XWoutb outb vss cparasitic c=2f
+XWsa sa vss cparasitic c=1f       ; inverter to the NAND latch, 8 um
+XWsb sb vss cparasitic c=1f
+
 .ends
