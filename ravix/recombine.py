@@ -71,6 +71,26 @@ def dc_error_pct_fs(words, vin_fs):
     return 100.0 * (words[2:12].mean() / FULL_SCALE - vin_fs)
 
 
+def edge_term_pct_fs(codes, first=3, last=12, levels=SAR_LEVELS):
+    """F2's share of the mean of words first to last (counted from 1), in % of FS.
+
+    F2 telescopes over a run of words, so that mean is the F1 mean plus
+    (r[last] - r[last-1] - r[first-1] + r[first-2]) / (16 * count), which depends only on the
+    residues at the two ends of the window.
+    """
+    if first < 3 or last < first:
+        raise ValueError(f"word window {first} to {last} needs the two residues before it")
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) < last:
+        raise ValueError(f"need {last} SAR codes for words {first} to {last}, got {codes.size}")
+    if not np.all(codes == np.round(codes)):
+        raise ValueError("SAR codes are not whole numbers")
+    residue = residue_from_code(codes, levels)
+    count = last - first + 1
+    ends = residue[last - 1] - residue[last - 2] - residue[first - 2] + residue[first - 3]
+    return 100.0 * ends / (16.0 * count) / FULL_SCALE
+
+
 def _blackman_harris(size):
     n = np.arange(size)
     coeffs = (0.35875, 0.48829, 0.14128, 0.01168)

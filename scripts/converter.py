@@ -7,32 +7,31 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ravix.bench import (MEASURE, ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
-                         merge_fingers, read_measures, run_through, set_control, set_method, set_option,
+                         merge_fingers, read_measures, run_ngspice, set_control, set_method, set_option,
                          settings_from_environment)
 from ravix.blocks import agreement_pct_fs, model_dc_word
-from ravix.recombine import FRAME, dc_error_pct_fs, recombine
+from ravix.recombine import FRAME, FULL_SCALE, dc_error_pct_fs, edge_term_pct_fs, recombine
 from ravix.sar_check import frame_residues, ideal_codes, worst_code_error
 from ravix.waveform import WaveformError, extract_frames, read_wrdata
 
 TEMPLATE = ROOT / "benches" / "converter.sp"
 COSIM = ROOT / "build" / "cosim" / "ravix_sar.so"
 COUNTED = slice(2, 12)    # words 3 to 12
+LATE = slice(6, 16)       # words 7 to 16
 PERIOD = 50e-9
 POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 
-# Integration method, truncation tolerance (xtrtol), step bound and reltol of each run, in turn until one
-# gets through. Runs stop with "timestep too small" now and then, mostly at the quantizer's decision or at
-# the qclk fall, at a place that moves with the steps, so a stopped run is repeated at other settings (design
-# note, Merged fingers and reltol 1e-3). reltol 1e-3 takes about 40% of the time of the project's 1e-4, and
-# xtrtol 7 stopped less often there than 35; the last setting is the project's own tolerance, which stopped
-# least often.
-SETTINGS = (("gear", "7", "0.25n", "1e-3"), ("gear", "35", "0.25n", "1e-3"), ("gear", "20", "0.2n", "1e-3"),
-            ("gear", "35", "0.25n", "1e-4"))
+# Integration method, truncation tolerance (xtrtol), step bound and reltol, one run each (design note,
+# Comparator wire loads and one setting).
+SETTING = ("gear", "7", "0.25n", "1e-3")
 
 
 def main():
     settings = settings_from_environment()
     vin_fs = float_setting(settings, "vin_fs")
+    frame_count = float_setting(settings, "frames", 12)
+    if frame_count != int(frame_count) or frame_count < COUNTED.stop:
+        raise BenchError(f"SIGNOFF_FRAMES must be a whole number of at least 12, got {frame_count:g}")
     if not COSIM.is_file():
         raise BenchError(f"SAR logic library missing: {COSIM} (make build)")
 
@@ -44,15 +43,13 @@ def main():
     text, fingers, devices = merge_fingers(settings.netlist.read_text(), settings.header.read_text())
     netlist.write_text(text)
 
-    def write_deck(setting):
-        method, xtrtol, bound, reltol = setting
-        text = build_deck(TEMPLATE, settings, params=[("vin_fs", f"{vin_fs:g}"), ("step_bound", bound)],
-                          netlist=netlist)
-        text = set_option(set_method(set_control(text, "xtrtol", xtrtol), method), "reltol", reltol)
-        deck.write_text(text)
-        waveform.unlink(missing_ok=True)
+    method, xtrtol, bound, reltol = SETTING
+    params = [("vin_fs", f"{vin_fs:g}"), ("step_bound", bound), ("frames", f"{int(frame_count)}")]
+    text = build_deck(TEMPLATE, settings, params=params, netlist=netlist)
+    deck.write_text(set_option(set_method(set_control(text, "xtrtol", xtrtol), method), "reltol", reltol))
+    waveform.unlink(missing_ok=True)
 
-    run, attempts, cpu = run_through(write_deck, deck, settings.folder / "converter.log", SETTINGS)
+    run = run_ngspice(deck, settings.folder / "converter.log")
     check_log(run.log)
 
     # POWER
@@ -77,6 +74,7 @@ def main():
 
     figures = {
         "dc_error_pct_fs": dc_error,
+        "edge_term_pct_fs": edge_term_pct_fs(frames.codes),
         "supply_power_mw": sum(parts.values()),
         "sar_code_error_lsb": code_error,
         "model_agreement_pct_fs": agreement_pct_fs(model_word, words),
@@ -93,10 +91,15 @@ def main():
         "code_max": int(frames.codes[COUNTED].max()),
         "mos_instances": fingers,
         "mos_instances_merged": devices,
-        "attempts": attempts,
         "run_seconds": run.seconds,
-        "cpu_seconds": cpu,
+        "cpu_seconds": run.cpu_seconds,
     }
+
+    # LATE WINDOW
+    # The same ten-word mean four frames on, once the record holds it, to show that the start has settled
+    if len(words) >= LATE.stop:
+        figures["dc_error_late_pct_fs"] = 100.0 * (float(np.mean(words[LATE])) / FULL_SCALE - vin_fs)
+        figures["edge_term_late_pct_fs"] = edge_term_pct_fs(frames.codes, LATE.start + 1, LATE.stop)
     print(format_figures(figures))
 
 
@@ -114,9 +117,7 @@ def level_result(folder):
             found[match.group(1)] = float(match.group(2))
     needed = ("dc_error_pct_fs", "sar_code_error_lsb", "code_min", "code_max", "cpu_seconds")
     if all(name in found for name in needed):
-        result = {name: found[name] for name in needed}
-        result["attempts"] = int(found.get("attempts", 1))
-        return result
+        return {name: found[name] for name in needed}
     faults = [line.strip() for line in text.splitlines() if line.startswith("converter:")]
     return {"failure": faults[-1][len("converter:"):].strip() if faults else "no figures in the run record"}
 
@@ -125,18 +126,17 @@ def level_table(runs):
     """reStructuredText table of (level, folder) runs, one row each, failures included."""
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - vin_fs", "     - DC error (%FS)", "     - SAR codes", "     - code error (LSB)",
-             "     - CPU (min)", "     - runs"]
+             "     - CPU (min)"]
     for level, folder in runs:
         result = level_result(folder)
         lines.append(f"   * - {float(level):+.3f}")
         if "failure" in result:
-            lines += [f"     - failed: {result['failure']}", "     -", "     -", "     -", "     -"]
+            lines += [f"     - failed: {result['failure']}", "     -", "     -", "     -"]
         else:
             lines += [f"     - {result['dc_error_pct_fs']:.3f}",
                       f"     - {int(result['code_min'])} to {int(result['code_max'])}",
                       f"     - {result['sar_code_error_lsb']:.2f}",
-                      f"     - {result['cpu_seconds'] / 60:.1f}",
-                      f"     - {result['attempts']}"]
+                      f"     - {result['cpu_seconds'] / 60:.1f}"]
     return "\n".join(lines) + "\n"
 
 

@@ -127,8 +127,11 @@ def bench(tmp_path):
                    SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
                    SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27", SIGNOFF_VIN_FS="0.5")
 
-    def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False, stop_at=None, model_log=None):
+    def run(log=LOG, wave=True, rows=None, vin_fs=0.5, frames=15, corrupt=False, stop_at=None, model_log=None,
+            environ_extra=None):
         environ.pop("FAKE_STOP_AT_XTRTOL", None)
+        environ.pop("SIGNOFF_FRAMES", None)
+        environ.update(environ_extra or {})
         if model_log:
             name, old, new = model_log
             path = model_cases / name
@@ -164,41 +167,44 @@ def test_ideal_converter(bench, tmp_path):
     assert "error" not in result.stdout.replace("_error_", "_")
     deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
     assert deck[0].startswith("Ravix converter")
-    assert deck[-3:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".end"]
+    assert deck[-4:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".param frames=12", ".end"]
     assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=7" in deck
     assert ".option reltol=1e-3" in deck
-    assert values["attempts"] == 1
+    assert "attempts" not in values
+    assert abs(values["edge_term_pct_fs"]) < 0.2
     assert 0.0 <= values["model_agreement_pct_fs"] < 0.5
     assert ".param temp_c=27" in (tmp_path / "run" / "model_gain.sp").read_text().splitlines()
     assert values["model_word"] == pytest.approx(0.25, abs=0.005)
 
 
-def test_stopped_run_repeats_at_the_next_setting(bench, tmp_path):
+def test_stopped_run_fails_without_a_retry(bench, tmp_path):
     result = bench(stop_at="7/1e-3")
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 2
-    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
-    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck and ".option reltol=1e-3" in deck
-    assert deck[-2] == ".param step_bound=0.25n"
-
-    result = bench(stop_at="7/1e-3 35/1e-3")
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 3
-    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
-    assert "set xtrtol=20" in deck and deck[-2] == ".param step_bound=0.2n"
-
-    result = bench(stop_at="7/1e-3 35/1e-3 20/1e-3")
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["attempts"] == 4
-    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
-    assert "set xtrtol=35" in deck and ".option reltol=1e-4" in deck and deck[-2] == ".param step_bound=0.25n"
-
-
-def test_run_fails_when_every_setting_stops(bench):
-    result = bench(stop_at="7/1e-3 35/1e-3 20/1e-3 35/1e-4")
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr
     assert result.stdout == ""
+    assert not list((tmp_path / "run").glob("*.attempt*.log"))
+
+
+def test_frame_count_and_late_window(bench, tmp_path):
+    result = bench(frames=19, environ_extra={"SIGNOFF_FRAMES": "16"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert deck[-2] == ".param frames=16"
+    assert values["words"] == 18
+    assert abs(values["dc_error_late_pct_fs"]) < 1.0
+    assert abs(values["edge_term_late_pct_fs"]) < 0.2
+
+    result = bench()
+    assert result.returncode == 0, result.stderr
+    assert "dc_error_late_pct_fs" not in figures(result.stdout)
+    assert (tmp_path / "run" / "converter.sp").read_text().splitlines()[-2] == ".param frames=12"
+
+    for garbled in ("11", "12.5", "x"):
+        result = bench(environ_extra={"SIGNOFF_FRAMES": garbled})
+        assert result.returncode != 0
+        assert "SIGNOFF_FRAMES" in result.stderr
+        assert result.stdout == ""
 
 
 @pytest.mark.parametrize("case", ["timestep", "measure", "window", "no wave", "short wave", "cut", "garbled",
@@ -234,14 +240,14 @@ def level_record(folder, text):
 
 def test_level_table_rows_and_failures(tmp_path):
     level_record(tmp_path / "a", "dc_error_pct_fs = -0.125\nsar_code_error_lsb = 0.61\ncode_min = 12\n"
-                                 "code_max = 47\ncpu_seconds = 540\nattempts = 2\n")
+                                 "code_max = 47\ncpu_seconds = 540\n")
     level_record(tmp_path / "b", "converter: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.18e-06\n")
     level_record(tmp_path / "c", "dc_error_pct_fs = 0.5\ncpu_seconds = 60\n")
     (tmp_path / "d").mkdir()
     runs = [("-0.375", tmp_path / "a"), ("-0.25", tmp_path / "b"), ("0.125", tmp_path / "c"), ("0.25", tmp_path / "d")]
     rows = converter_script.level_table(runs).split("   * - ")[2:]
     assert len(rows) == 4
-    assert rows[0].strip().split("\n     - ") == ["-0.375", "-0.125", "12 to 47", "0.61", "9.0", "2"]
+    assert rows[0].strip().split("\n     - ") == ["-0.375", "-0.125", "12 to 47", "0.61", "9.0"]
     assert "failed: ngspice: doAnalyses: TRAN:  Timestep too small" in rows[1]
     assert "failed: no figures" in rows[2]
     assert "failed: 0 run records" in rows[3]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ravix import ideal
-from ravix.recombine import dc_error_pct_fs, f1_taps, recombine, residue_from_code, sndr_db
+from ravix.recombine import dc_error_pct_fs, edge_term_pct_fs, f1_taps, recombine, residue_from_code, sndr_db
 
 CASE = Path(__file__).with_name("cases") / "ideal_m6dbfs.txt"
 
@@ -131,3 +131,47 @@ def test_dc_error_known_answers():
         dc_error_pct_fs([0.25] * 11, 0.5)
     with pytest.raises(ValueError):
         dc_error_pct_fs([0.25] * 5 + [np.nan] + [0.25] * 6, 0.5)
+
+
+# EDGE TERM
+def test_edge_term_known_answers():
+    # A quarter of the loop range (16 codes) on one end residue moves the mean of ten words by
+    # 0.25/160 in loop units, 0.3125 %FS, with the sign of that residue's place in the window.
+    flat = np.full(16, 32)
+    assert edge_term_pct_fs(flat) == pytest.approx(0.0, abs=1e-12)
+    for index, sign in ((0, 1), (1, -1), (10, -1), (11, 1)):
+        codes = flat.copy()
+        codes[index] += 16
+        assert edge_term_pct_fs(codes) == pytest.approx(sign * 0.3125)
+    codes = flat.copy()
+    codes[2:10] = [0, 63, 5, 50, 17, 40, 9, 60]
+    assert edge_term_pct_fs(codes) == pytest.approx(0.0, abs=1e-12)
+    codes = flat.copy()
+    codes[4] += 16
+    assert edge_term_pct_fs(codes, 7, 16) == pytest.approx(0.3125)
+    assert edge_term_pct_fs(codes, 3, 12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_term_is_f2_share_of_the_mean():
+    generator = np.random.default_rng(7)
+    v1 = generator.choice([-0.5, 0.5], size=8 * 16)
+    codes = generator.integers(0, 64, size=16)
+    cycle0 = np.arange(16) * 8
+    f2_share = recombine(v1, codes, cycle0) - recombine(v1, np.full(16, 20), cycle0)
+    for first, last in ((3, 12), (7, 16)):
+        mean = 100.0 * f2_share[first - 1:last].mean() / 0.5
+        assert edge_term_pct_fs(codes, first, last) == pytest.approx(mean, abs=1e-12)
+        assert abs(mean) > 0.01
+
+
+def test_edge_term_rejects_bad_codes():
+    with pytest.raises(ValueError):
+        edge_term_pct_fs(np.full(11, 32))
+    with pytest.raises(ValueError):
+        edge_term_pct_fs(np.full(12, 32.5))
+    with pytest.raises(ValueError):
+        edge_term_pct_fs([32] * 11 + [64])
+    with pytest.raises(ValueError):
+        edge_term_pct_fs(np.full(12, 32), 2, 12)
+    with pytest.raises(ValueError):
+        edge_term_pct_fs(np.full(12, 32), 3, 16)
