@@ -79,8 +79,10 @@ run
 
 * POWER
 * Averaged over frames 3 to 12, from the marker fall that starts frame 3 to the one that starts frame 13
+* rst_n and the frame marker glitch high within the first nanosecond, as the run starts from rest, so the
+* release is looked for after 100 ns.
 let half = v(vdd_source)[0]/2
-meas tran reset_release when v(rst_n)=$&half rise=1
+meas tran reset_release when v(rst_n)=$&half rise=1 td=100n
 meas tran window_start when v(frame)=$&half fall=2 td=$&reset_release
 meas tran window_end when v(frame)=$&half fall=12 td=$&reset_release
 let supply = -v(vdd_source)*i(vsupply)
