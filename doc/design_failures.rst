@@ -320,4 +320,22 @@ got through at once (CI run of commit acab118).
   ideal, a run still stopped at a decision.
 - Fix, partial: the bench starts at xtrtol 7, where two of the nine runs stopped, and repeats a stopped run at
   xtrtol 35, then at xtrtol 20 with a 0.2 ns bound, and last at reltol 1e-4. In the CI run of commit c9c4d42 a
-  run cost 17 to 38 CPU minutes, so the converter stays above its 10 core-minute budget.
+  run cost 17 to 38 CPU minutes, so the converter stays above its 10 core-minute budget. The ladder has since gone,
+  after the comparators got their wire loads (next entry).
+
+Converter stop in the non-overlap gap at ff
+-------------------------------------------
+
+With the comparators' wire loads in and the bench at its one setting (Gear, xtrtol 7, 0.25 ns bound, reltol
+1e-3), the ff, 1.32 V, 125 C, 0 FS run with reset at 310 ns stopped with "timestep too small" at 2.80256 us
+(step 3.1e-22 s, no node named) after about 7 CPU minutes (``build/run-conv-a-ff0``). The tt, +0.5 FS and ss,
+-0.5 FS runs of the same deck, 16 frames each, got through.
+
+- Cause: open. The stop falls 2.6 ns after a clock fall, with p1 and p2 both low. A hand run of the same deck
+  stopped at the same time, and in its last eleven steps (1.1 ns) no node of either comparator, of qclk or of
+  the array's top plates moved by more than 2 mV, so the comparators are not where it collapses.
+  Which node of the clock generator's p2 rise delay collapses was not found.
+- Fix: none in the circuit. The same point with reset released at 1.01 us got through at the one setting
+  (``build/run-conv-b-ff0``), as did every other run since (design note, Comparator wire loads and one
+  setting). Since the stop moves with the steps, a later change may meet it again.
+

@@ -1297,7 +1297,8 @@ at 0.628 us, so no single element carries them. Of the stops that we located, al
 after a clock rise, while the quantizer decides, or at the qclk fall; one fell 2.5 ns after a clock fall, while
 the SAR comparator decides. Each of those changes moves the steps, so a run that gets past one stop may meet
 another: we read them as step-control failures at the fastest edges of the loop, not as a fault of the
-circuit, and the bench keeps its fallback settings.
+circuit, and the bench kept its fallback settings until the comparators got their wire loads (Comparator wire
+loads and one setting, below).
 
 The other long transient benches also run at reltol 1e-3. Each was run once by hand on the deck of the same CI
 run:
@@ -1329,6 +1330,265 @@ run:
 At reltol 3e-4 the ramp gave 0 LSB, gain 0.995, offset 0.33 LSB and 0.43 LSB worst after the fit, in 324 s.
 At 1e-3 its figure moved by most of the row's 0.3 LSB, and at 3e-4 its offset by a quarter of an LSB: the
 array's floating top plates hold their charge only to the tolerance. The SAR ramp stays at reltol 1e-4.
+
+Comparator wire loads and one setting
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The StrongARM, preamplifier and latch-inverter nodes of both comparators carried only junction capacitance,
+although schematics are to be simulated with estimated wire loads. Each cell now has them, sized from a
+floorplan of the cell at about 0.1 fF per um of Metal1 and Metal2: 1 to 3 fF on the quantizer's nodes (a cell of
+about 12 by 20 um) and 1 to 4 fF on the SAR comparator's (about 20 by 30 um around its 24 um pair). The loads
+are the same on both sides, so they add no offset of their own. They slow the decisions a little
+(``signoff sim signoff/ravix.toml quantizer sarcomp --corner C``, schematic, folders
+``build/run-quantizer-wire`` and ``build/run-sarcomp-wire`` against ``build/run-q-before`` and
+``build/run-sarcomp-before``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision at 1 mV
+     - Limit
+     - tt
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 125 C
+   * - quantizer, without wire loads
+     - 5 ns
+     - 0.99 ns
+     - 1.77 ns
+     - 0.73 ns
+   * - quantizer, with wire loads
+     - 5 ns
+     - 1.05 ns
+     - 1.86 ns
+     - 0.76 ns
+   * - SAR comparator, without wire loads
+     - 10 ns
+     - 3.90 ns
+     - 5.13 ns
+     - 3.68 ns
+   * - SAR comparator, with wire loads
+     - 10 ns
+     - 4.06 ns
+     - 5.38 ns
+     - 3.79 ns
+
+The converter bench now runs once, at one setting: Gear, xtrtol 7, a 0.25 ns step bound and reltol 1e-3, with
+the merged fingers. That was already the ladder's first setting. It is the one at which most runs got through
+before, reltol 1e-4 took about twice the CPU time, and the wider xtrtol and the 1 ns bound moved the code
+check (Merged fingers and reltol 1e-3, above). A run that stops now fails the bench. Every run of the table
+below is ``signoff sim signoff/ravix.toml converter --corner C --at vin_fs=X`` (with ``--at frames=16`` for
+the 16-frame runs) on the extracted first integrator and the schematics of the other blocks, with up to eight
+simulations sharing the eight cores. The levels between the rows' three are ``make converter-levels``. Reset is
+the release time of rst_n (Converter start-up, below). The runs are of commit 7aeeed4, those with reset at
+310 ns with that one line changed back, and from ss, +0.5 FS on of commit c322a96, whose power window starts
+at frame 3 (before it, a start-up glitch on rst_n started the window one frame early, which moves no figure of
+the table).
+
+.. CONVERTER RUNS
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin_fs
+     - Frames
+     - Reset
+     - CPU (min)
+     - DC error (%FS)
+     - Code error (LSB)
+     - Model agreement (%FS)
+     - Edge term (%FS)
+     - Words 7 to 16 (%FS)
+     - Result
+     - Run folder
+   * - tt
+     - +0.500
+     - 16
+     - 310 ns
+     - 17.6
+     - 0.000
+     - 0.50
+     - 0.117
+     - 0.312
+     - 0.020
+     - through
+     - ``build/run-conv-a-ttp05f16``
+   * - ss, 1.08 V, -40 C
+     - -0.500
+     - 16
+     - 310 ns
+     - 16.4
+     - -0.059
+     - 0.66
+     - 0.163
+     - -0.059
+     - -0.059
+     - through
+     - ``build/run-conv-a-ssm05f16``
+   * - ff, 1.32 V, 125 C
+     - 0.000
+     - 12
+     - 310 ns
+     - about 7
+     -
+     -
+     -
+     -
+     -
+     - stopped at 2.803 us
+     - ``build/run-conv-a-ff0``
+   * - tt
+     - -0.500
+     - 12
+     - 1010 ns
+     - 16.0
+     - 0.039
+     - 0.44
+     - 0.074
+     - 0.039
+     -
+     - through
+     - ``build/run-conv-b-ttm05``
+   * - tt
+     - 0.000
+     - 12
+     - 1010 ns
+     - 16.3
+     - 0.039
+     - 0.35
+     - 0.042
+     - 0.039
+     -
+     - through
+     - ``build/run-conv-b-tt0``
+   * - tt
+     - +0.500
+     - 12
+     - 1010 ns
+     - 17.4
+     - 0.020
+     - 0.38
+     - 0.136
+     - 0.020
+     -
+     - through
+     - ``build/run-conv-b-ttp05``
+   * - tt
+     - +0.500
+     - 16
+     - 1010 ns
+     - 25.6
+     - 0.020
+     - 0.38
+     - 0.136
+     - 0.020
+     - 0.020
+     - through
+     - ``build/run-conv-b-ttp05f16``
+   * - ss, 1.08 V, -40 C
+     - -0.500
+     - 16
+     - 1010 ns
+     - 20.7
+     - -0.078
+     - 0.41
+     - 0.182
+     - -0.391
+     - -0.059
+     - through
+     - ``build/run-conv-b-ssm05f16``
+   * - ss, 1.08 V, -40 C
+     - 0.000
+     - 12
+     - 1010 ns
+     - 14.7
+     - 0.020
+     - 0.43
+     - 0.020
+     - 0.020
+     -
+     - through
+     - ``build/run-conv-b-ss0``
+   * - ss, 1.08 V, -40 C
+     - +0.500
+     - 12
+     - 1010 ns
+     - 14.5
+     - 0.078
+     - 0.46
+     - 0.176
+     - 0.078
+     -
+     - through
+     - ``build/run-conv-b-ssp05``
+   * - ff, 1.32 V, 125 C
+     - -0.500
+     - 12
+     - 1010 ns
+     - 16.0
+     - 0.273
+     - 0.53
+     - 0.138
+     - -0.039
+     -
+     - through
+     - ``build/run-conv-b-ffm05``
+   * - ff, 1.32 V, 125 C
+     - 0.000
+     - 12
+     - 1010 ns
+     - 16.7
+     - 0.039
+     - 0.42
+     - 0.042
+     - 0.039
+     -
+     - through
+     - ``build/run-conv-b-ff0``
+   * - ff, 1.32 V, 125 C
+     - +0.500
+     - 12
+     - 1010 ns
+     - 17.4
+     - -0.195
+     - 0.49
+     - 0.057
+     - 0.117
+     -
+     - through
+     - ``build/run-conv-b-ffp05``
+
+The bench's time limit stays at 110 minutes, more than four times the longest run here (25.6 minutes) and about 2.5 times a run on the
+slowest machine seen, which was about twice as slow as this one.
+
+Converter start-up
+~~~~~~~~~~~~~~~~~~
+
+The converter deck starts with the supply up and every node at its .ic value (uic), so the bias and the loop
+start from rest. As the bias comes up, both integrators' output common modes swing to a rail and back. At ss,
+1.08 V, -40 C (``build/run-conv-a-ssm05f16``, 50 ns averages) x1's common mode went to 0.99 V, down to 0.01 V
+and was back within 3 mV of its final 0.307 V from 0.58 us on, and x2's from 0.48 us. vbn and vbp had settled
+by about 0.4 us. At tt and ff both common modes were within 3 mV by 0.43 us. With reset released at 310 ns,
+frame 1's residue was sampled at about 0.43 us, before the loop had settled at ss, and words 1 and 2 read 0.204
+and 0.493 FS for an input of 0.5 FS at tt and 0.007 and -0.468 FS for -0.5 FS at ss.
+
+Reset is now released at 1.01 us, so frame 1 starts at 1.125 us, about twice the slowest settling seen. That
+adds 0.7 us, about an eighth, to a 12-frame run. Words 1 and 2 now read 0.495 and 0.499 at tt, +0.5 FS
+(``build/run-conv-b-ttp05``) and -0.509 and -0.499 at ss, -0.5 FS (``build/run-conv-b-ssm05f16``). rst_n must
+therefore be held low for at least 1 us after the supply is up. The bias alone starts within 0.67 us of the end
+of a 1 us supply ramp at ss, 1.08 V, -40 C (``bias_startup``, ``build/run-bias-now``).
+
+F2 telescopes over the ten counted words, so their mean is F1's mean plus the edge term
+(r[12] - r[11] - r[2] + r[1])/160 of the frame residues. The bench prints it as ``edge_term_pct_fs``, and with 16
+frames it also prints the mean of words 7 to 16 and its edge term (``dc_error_late_pct_fs``,
+``edge_term_late_pct_fs``). The edge term is not an error in itself. At these DC inputs the residue moves by up
+to 13 codes from frame to frame, so the edge term reaches 0.4 %FS. Where the 1-bit stream repeats within the
+window, F1's mean is exact and the edge term is the whole DC error (0.039 %FS of both at tt, 0 FS), and
+elsewhere F1's mean carries most of the opposite share (+0.313 %FS against -0.391 %FS at ss, -0.5 FS). The
+start-up can only spoil r[1] and r[2], and the check is that the two windows agree. In the 16-frame run at
+ss, 1.08 V, -40 C and -0.5 FS with reset at 1.01 us, words 3 to 12 give -0.078 %FS and words 7 to 16 give
+-0.059 %FS, with edge terms of -0.391 and -0.371 %FS. The difference, 0.020 %FS, is one step of a ten-word mean
+(one word moved by 1/512 of FS), as in the tt, +0.5 FS run with the old reset (0.000 and 0.020 %FS).
 
 SAR ramp
 ~~~~~~~~
@@ -1415,9 +1675,8 @@ Converter at more DC levels
 ``make converter-levels`` runs the converter bench at tt at the levels in ``CONVERTER_LEVELS`` (by default
 -0.375, -0.25, -0.125, 0.125, 0.25 and 0.375 FS), each in its own folder under ``build/converter-levels``, and
 writes the table below to ``build/converter-levels/table.rst`` with every failure in it. ``make -j2`` takes two
-levels at a time. We ran two levels (``make converter-levels CONVERTER_LEVELS="-0.375 -0.25"``, schematic),
-with the bench at xtrtol = 35 and, at that time, a repeat with the step bound at 0.2 ns instead of the landed
-setting:
+levels at a time. With the comparators' wire loads and the bench at its one setting, every level got through
+(commit c322a96, schematic but for the extracted first integrator):
 
 .. list-table::
    :header-rows: 1
@@ -1427,21 +1686,39 @@ setting:
      - SAR codes
      - code error (LSB)
      - CPU (min)
-     - runs
    * - -0.375
-     - stopped twice, the second time at 1.855 us ("timestep too small")
-     -
-     -
-     -
-     - 2
+     - 0.039
+     - 23 to 38
+     - 0.43
+     - 20.3
    * - -0.250
      - 0.039
-     - 25 to 39
-     - 0.60
-     - 21.7
-     - 1
+     - 21 to 39
+     - 0.41
+     - 19.9
+   * - -0.125
+     - 0.020
+     - 24 to 37
+     - 0.50
+     - 19.5
+   * - +0.125
+     - 0.039
+     - 31 to 39
+     - 0.54
+     - 17.4
+   * - +0.250
+     - 0.020
+     - 25 to 43
+     - 0.43
+     - 20.1
+   * - +0.375
+     - 0.020
+     - 28 to 41
+     - 0.48
+     - 20.7
 
-The other four levels have not been run.
+An earlier run of two levels, at xtrtol 35 with a repeat at a 0.2 ns bound, stopped twice at -0.375 FS (the
+second time at 1.855 us) and gave 0.039 %FS at -0.25 FS in 21.7 CPU minutes.
 
 In the first whole CI run of this tree, with eight runs sharing the cores, a converter run at xtrtol = 35 cost
 39 to 40 core-minutes, and all three typical points stopped with "timestep too small" (at 0.59, 1.54 and
