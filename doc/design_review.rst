@@ -203,3 +203,68 @@ landing showed.
      - degrades ``int2_pm``
      - The bench places ``ravix_cdac`` in its cycle-0 state.
      - rows ``int2_pm`` and ``ota2_cm_pm``
+
+Review of the landed design after the drawn core and the model
+--------------------------------------------------------------
+
+Every binding row was met in CI with the first integrator drawn and extracted. One reviewer who had no part in
+the design read the landed netlists and benches; the findings marked "run" were also simulated on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The AC benches stood in for the first OTA's refresh with 50 fF where the cell has 100 fF (run). With the
+       cell's value the first OTA's common-mode margin was 46 to 49 deg, about 1 deg over the locked 45 at one
+       crossing.
+     - breaks ``ota1_cm_pm`` at a crossing
+     - Both stand-ins take their value from the cell (the first OTA's through ``make layout``, the second's from
+       a parameter beside its capacitors). First OTA: CMFB mirror at ratio 1 with L 0.75 um, 200 fF sense caps.
+       Second OTA: zero resistors doubled. The first OTA keeps at least 57.6 deg on the extraction at every
+       corner and crossing; the second 56.4 deg at the locked corners and 52.6 deg at worst at a crossing (ss,
+       bcs passives), short of the 55 deg aimed at.
+     - rows ``ota1_cm_pm``, ``ota2_cm_pm`` and ``ota2_cm_pm_crossings``; ``cm_recovery`` from either rail
+   * - R4-2
+     - The replicas' current sources had drains that follow vdd while their references sit at Vds = Vgs, so the
+       output common modes moved by about -40 mV/V with supply.
+     - misses ``cm_error_hot_low``
+     - First OTA: the tail's reference device XMNP2 is cascoded (the bias current itself tracks the supply, so
+       cascodes on the replica alone did not help): -40 to -21 mV/V at 125 C. Second OTA: its tail is mirrored
+       from vbp in the reference's finger width and the re-mirror is gone: -38 to -2.8 mV/V at tt.
+     - rows ``cm_error`` and ``cm_error_hot_low`` (``cm_recovery``)
+   * - R4-3
+     - The second OTA's refresh switches open just before the quantizer strobe and leave their channel charge on
+       x2 (run). Runs showed a second source: in cycle 0 the array's floating bottom plates followed the SAR
+       comparator's reset kick below ground and its off switches leaked onto x2.
+     - misses ``quantizer_kick``
+     - Output-side dummy switches on the complement of p2 take the refresh switches' charge back, and the array
+       holds its bottom plates on the references until p1d rises in cycle 0. An early refresh phase moved x2's
+       common mode and was not kept (design failures).
+     - row ``quantizer_kick`` (``residue``) at every corner, and by hand at six crossings
+   * - R4-4
+     - The second OTA's mirrors were drawn in other finger widths than their references, and the kit sets the
+       threshold by finger width.
+     - shifts currents and common mode over corners
+     - Every mirror of the second OTA in its reference's finger width.
+     - ``ota2_ac`` prints each mirror's ratio against its design ratio
+   * - R4-5
+     - Converter runs stopped with "timestep too small" at the fastest edges (run): latch nodes with junction
+       capacitance only.
+     - CI cost and fragility
+     - Both comparators' internal nodes carry estimated wire loads; the converter runs at one setting with no
+       retry, and a stop fails the bench. The nine points, two 16-frame runs and six more levels got through at
+       that setting. One earlier ff, 0 FS run stopped in the non-overlap gap, a cause still open (design failures).
+     - ``converter`` at nine points; ``make converter-levels``
+   * - R4-6
+     - The DC window carried the loop's start-up through F2's edge term (run).
+     - can break ``dc_error`` for a slower start
+     - Reset is released at 1.01 us, after the bias and both common modes have settled, and the datasheet asks for
+       rst_n held low for 1 us after the supply is up. The converter prints the edge term, with known-answer tests.
+     - ``converter`` (``edge_term_pct_fs``); a 16-frame run at ss, -0.5 FS: words 3 to 12 and 7 to 16 agree
+       within one step of a ten-word mean
