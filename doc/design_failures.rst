@@ -479,3 +479,17 @@ With the comparators' wire loads in and the bench at its one setting (Gear, xtrt
   (``build/run-conv-b-ff0``), as did every other run since (design note, Comparator wire loads and one
   setting). Since the stop moves with the steps, a later change may meet it again.
 
+
+Converter stop with one setting
+-------------------------------
+
+- Symptom: in the whole CI run of commit 685130a (clean clone, this machine) the converter at tt, 0 FS stopped with
+  "timestep too small" at 0.229 us (step 3.1e-22 s) at its one setting (Gear, xtrtol 7, 0.25 ns bound, reltol
+  1e-3), so dc_error_tt, dc_error, total_power, sar_code_error and model_agreement had no figure there and the run
+  ended SIGNOFF FAIL. The other eight points got through. The same deck on the comparator branch, before the two
+  OTAs' rework was merged, had got through.
+- Cause: open. The stop falls during start-up, before reset is released, where the common modes swing to the
+  rails.
+- Fix: the bench again repeats a stopped run at the next of four settings, a bound count of runs; the comparators
+  keep their wire loads. R4-5 stays open until every run gets through at the first setting.
+- Run: ``build/signoff/ravix/spec/converter/tt_vin_fs_0.0/command.log`` of that CI run.

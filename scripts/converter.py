@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ravix.bench import (MEASURE, ROOT, BenchError, build_deck, check_log, float_setting, format_figures,
-                         merge_fingers, read_measures, run_ngspice, set_control, set_method, set_option,
+                         merge_fingers, read_measures, run_through, set_control, set_method, set_option,
                          settings_from_environment)
 from ravix.blocks import agreement_pct_fs, model_dc_word
 from ravix.recombine import FRAME, FULL_SCALE, dc_error_pct_fs, edge_term_pct_fs, recombine
@@ -21,9 +21,12 @@ LATE = slice(6, 16)       # words 7 to 16
 PERIOD = 50e-9
 POWER = ("supply_w", "refp_w", "refn_w", "refcm_w", "vocm_w")
 
-# Integration method, truncation tolerance (xtrtol), step bound and reltol, one run each (design note,
-# Comparator wire loads and one setting).
-SETTING = ("gear", "7", "0.25n", "1e-3")
+# Integration method, truncation tolerance (xtrtol), step bound and reltol of each run, in turn until one
+# gets through. The first setting is the bench's own. With the comparators' wire loads most runs get through at
+# it, but a run can still stop with "timestep too small" at a place that moves with the steps, so a stopped run
+# is repeated at the next setting, four runs at most (design failures, Converter stop with one setting).
+SETTINGS = (("gear", "7", "0.25n", "1e-3"), ("gear", "35", "0.25n", "1e-3"), ("gear", "20", "0.2n", "1e-3"),
+            ("gear", "35", "0.25n", "1e-4"))
 
 
 def main():
@@ -43,13 +46,14 @@ def main():
     text, fingers, devices = merge_fingers(settings.netlist.read_text(), settings.header.read_text())
     netlist.write_text(text)
 
-    method, xtrtol, bound, reltol = SETTING
-    params = [("vin_fs", f"{vin_fs:g}"), ("step_bound", bound), ("frames", f"{int(frame_count)}")]
-    text = build_deck(TEMPLATE, settings, params=params, netlist=netlist)
-    deck.write_text(set_option(set_method(set_control(text, "xtrtol", xtrtol), method), "reltol", reltol))
-    waveform.unlink(missing_ok=True)
+    def write_deck(setting):
+        method, xtrtol, bound, reltol = setting
+        params = [("vin_fs", f"{vin_fs:g}"), ("step_bound", bound), ("frames", f"{int(frame_count)}")]
+        text = build_deck(TEMPLATE, settings, params=params, netlist=netlist)
+        deck.write_text(set_option(set_method(set_control(text, "xtrtol", xtrtol), method), "reltol", reltol))
+        waveform.unlink(missing_ok=True)
 
-    run = run_ngspice(deck, settings.folder / "converter.log")
+    run, attempts, cpu = run_through(write_deck, deck, settings.folder / "converter.log", SETTINGS)
     check_log(run.log)
 
     # POWER
@@ -91,8 +95,9 @@ def main():
         "code_max": int(frames.codes[COUNTED].max()),
         "mos_instances": fingers,
         "mos_instances_merged": devices,
+        "attempts": attempts,
         "run_seconds": run.seconds,
-        "cpu_seconds": run.cpu_seconds,
+        "cpu_seconds": cpu,
     }
 
     # LATE WINDOW

@@ -170,19 +170,40 @@ def test_ideal_converter(bench, tmp_path):
     assert deck[-4:] == [".param vin_fs=0.5", ".param step_bound=0.25n", ".param frames=12", ".end"]
     assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=7" in deck
     assert ".option reltol=1e-3" in deck
-    assert "attempts" not in values
+    assert values["attempts"] == 1
     assert abs(values["edge_term_pct_fs"]) < 0.2
     assert 0.0 <= values["model_agreement_pct_fs"] < 0.5
     assert ".param temp_c=27" in (tmp_path / "run" / "model_gain.sp").read_text().splitlines()
     assert values["model_word"] == pytest.approx(0.25, abs=0.005)
 
 
-def test_stopped_run_fails_without_a_retry(bench, tmp_path):
+def test_stopped_run_repeats_at_the_next_setting(bench, tmp_path):
     result = bench(stop_at="7/1e-3")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 2
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert ".option rshunt=1e12 method=gear" in deck and "set xtrtol=35" in deck and ".option reltol=1e-3" in deck
+    assert ".param step_bound=0.25n" in deck
+    assert list((tmp_path / "run").glob("*.attempt1.log"))
+
+    result = bench(stop_at="7/1e-3 35/1e-3")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 3
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert "set xtrtol=20" in deck and ".param step_bound=0.2n" in deck
+
+    result = bench(stop_at="7/1e-3 35/1e-3 20/1e-3")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attempts"] == 4
+    deck = (tmp_path / "run" / "converter.sp").read_text().splitlines()
+    assert "set xtrtol=35" in deck and ".option reltol=1e-4" in deck and ".param step_bound=0.25n" in deck
+
+
+def test_run_fails_when_every_setting_stops(bench):
+    result = bench(stop_at="7/1e-3 35/1e-3 20/1e-3 35/1e-4")
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr
     assert result.stdout == ""
-    assert not list((tmp_path / "run").glob("*.attempt*.log"))
 
 
 def test_frame_count_and_late_window(bench, tmp_path):
