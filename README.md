@@ -92,7 +92,18 @@ fail LVS), the gamma array wired with 8 units (must fail `sndr`) and the SAR bit
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+The last whole `.ci/run` on a clean clone (this machine, 8 cores, empty HOME, read-only `../shared`):
+
+| Commit | Wall time | Core-minutes | Longest run | Verdicts |
+|---|---|---|---|---|
+| 685130a | 2777 s (46 minutes) | 302.4 (299.5 user, 2.7 system) | converter, 21.5 core-minutes (tt, +0.5 FS) | crossings PASS, int1 PASS, ravix FAIL |
+
+211 tests passed and every planted fault was caught. The ravix FAIL is the converter at tt, 0 FS, which stopped
+at its one setting (design failures, Converter stop with one setting); the bench has repeated a stopped run at
+the next setting again since then. The eight converter runs that got through took 20.0 to 21.5 core-minutes each
+with ten jobs on eight cores, so the converter's 110-minute limit is more than five times a run at one setting.
+The whole run misses the budget of 210 core-minutes by about 45%; the converter's nine runs take about 180 of
+them.
 
 ## Commands
 
