@@ -1648,10 +1648,11 @@ are the same on both sides, so they add no offset of their own. They slow the de
      - 5.38 ns
      - 3.79 ns
 
-The converter bench now runs once, at one setting: Gear, xtrtol 7, a 0.25 ns step bound and reltol 1e-3, with
-the merged fingers. That was already the ladder's first setting. It is the one at which most runs got through
+The converter bench runs first at Gear, xtrtol 7, a 0.25 ns step bound and reltol 1e-3, with the merged
+fingers, and repeats a stopped run at the next of four settings (design failures, Converter stop with one
+setting). The runs below were made with the bench at that first setting alone. It is the one at which most runs got through
 before, reltol 1e-4 took about twice the CPU time, and the wider xtrtol and the 1 ns bound moved the code
-check (Merged fingers and reltol 1e-3, above). A run that stops now fails the bench. Every run of the table
+check (Merged fingers and reltol 1e-3, above). Every run of the table
 below is ``signoff sim signoff/ravix.toml converter --corner C --at vin_fs=X`` (with ``--at frames=16`` for
 the 16-frame runs) on the extracted first integrator and the schematics of the other blocks, with up to eight
 simulations sharing the eight cores. The levels between the rows' three are ``make converter-levels``. Reset is

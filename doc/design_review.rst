@@ -257,9 +257,10 @@ the design read the landed netlists and benches; the findings marked "run" were 
      - Converter runs stopped with "timestep too small" at the fastest edges (run): latch nodes with junction
        capacitance only.
      - CI cost and fragility
-     - Both comparators' internal nodes carry estimated wire loads; the converter runs at one setting with no
-       retry, and a stop fails the bench. The nine points, two 16-frame runs and six more levels got through at
-       that setting. One earlier ff, 0 FS run stopped in the non-overlap gap, a cause still open (design failures).
+     - Both comparators' internal nodes carry estimated wire loads. The nine points, two 16-frame runs and six
+       more levels got through at the first setting on the comparator work, but the merged tree's tt, 0 FS run
+       stopped there in CI, so a stopped run is still repeated at the next of four settings. Open: the cause of
+       the remaining stops (design failures, Converter stop with one setting).
      - ``converter`` at nine points; ``make converter-levels``
    * - R4-6
      - The DC window carried the loop's start-up through F2's edge term (run).
