@@ -32,7 +32,9 @@ vinp vinp 0 0.25
 vinn vinn 0 0.25
 
 * FIRST INTEGRATOR, LOOP BROKEN AT THE OTA INPUTS
-* Voltage injection at the gates, where the source side (summing node) is far below the gate impedance.
+* Voltage injection alone, at the input pair's gates. Near the loop's crossover the summing node's impedance
+* is not far below the gates', so pm_deg reads the integration phase's margin high. Middlebrook's double
+* injection, which adds a current run at the same break, is what gives the loop gain itself.
 xota vdd 0 ip in outp outn vocm vbn vbp p1 p2 ravix_ota1
 xsc vdd 0 vinp vinn refp refn vicm v1 v1b p1 p1d p2 p2d gp gn outp outn ravix_sc1
 * WIRING BETWEEN THE LEAVES

@@ -457,11 +457,16 @@ cm1_error_mv, the worst of the last two cycles' phase ends, and the recovery tim
      - 68.1
      - 74.5
 
+The int1_pm column is the integration phase's loop margin read by ``ota1_ac`` with voltage injection at the
+input pair's gates alone. Near crossover the gates' impedance is not far above the summing node's, so that reading
+overstates the margin; no bench of the project runs the current injection that would complete it.
+
 The other first-integrator rows on the extraction: ``int1_settling`` 0.0031, 0.015 and 0.0049 % at tt, ss and ff
-(``build/run-n4-int1step-*``), ``ota1_swing_gain`` 63.7, 72.1 and 50.4 dB (``build/run-n4-ota1ac-*``) and
-``int1_noise_snr`` 71.46, 72.98 and 69.92 dB (``build/run-n4-int1noise-*``), against 71.40, 72.88 and 69.87 dB
-for the design before the change (``build/run-base-int1noise-*``, commit 4b4f9c5). ``powerup`` at ss, 1.08 V,
--40 C gives powerup_cm 6.0 mV (x1 6.0 mV, x2 -2.6 mV, first integrator extracted, ``build/run-n4-powerup-ss``).
+with refp and refn fed through 10 ohm (``build/run-n4-int1step-*``), ``ota1_swing_gain`` 63.7, 72.1 and 50.4 dB
+(``build/run-n4-ota1ac-*``) and ``int1_noise_snr`` 71.46, 72.98 and 69.92 dB (``build/run-n4-int1noise-*``), against
+71.40, 72.88 and 69.87 dB for the design before the change (``build/run-base-int1noise-*``, commit 4b4f9c5).
+``powerup`` at ss, 1.08 V, -40 C gives powerup_cm 6.0 mV (x1 6.0 mV, x2 -2.6 mV, first integrator extracted,
+``build/run-n4-powerup-ss``).
 
 Device headroom
 ---------------

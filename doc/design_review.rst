@@ -88,7 +88,8 @@ the pending list (``signoff/pending``); they are not covered yet.
      - A large reference decoupling behind 100 ohm averages the signal-dependent DAC charge into a sag that
        follows u squared (HD3 of -74 dBc with 1 nF).
      - degrades ``sndr``
-     - 50 to 100 pF of MIM decoupling per reference, so each kick settles inside its phase.
+     - 50 to 100 pF of MIM decoupling per reference. Behind 100 ohm the kick does not settle to 0.1 % inside its
+       phase, and the model carries what is left as the DAC level k.
      - converter deck; reference error measured by the model bench (*not built*)
    * - DR-13
      - The noise table left out the second integrator and assumed Cc of at least 1.3 pF without saying so.
@@ -269,3 +270,9 @@ the design read the landed netlists and benches; the findings marked "run" were 
        rst_n held low for 1 us after the supply is up. The converter prints the edge term, with known-answer tests.
      - ``converter`` (``edge_term_pct_fs``); a 16-frame run at ss, -0.5 FS: words 3 to 12 and 7 to 16 agree
        within one step of a ten-word mean
+   * - R5-1
+     - The documents gave int1_settling without its 10 ohm reference source, int1_pm from voltage injection
+       alone, and no output coding.
+     - misleads a user
+     - Pin table and result notes state them; ``ota1_ac``'s comment corrected.
+     - datasheet and README

@@ -202,8 +202,10 @@ common-mode margin at tt, so the layout costs about 5 degrees of loop margin and
 margin. With the extracted wiring capacitance of both leaves removed by hand, the extraction gives 78.2 and
 52.6 / 52.2 degrees, so the loss is in the wiring.
 
-The table is from the drawn core's first landing, with a 50 fF refresh stand-in. The reworked common-mode loop
-and its extracted figures are in the design note (First OTA's common-mode loop).
+The loop phase margins here, as every int1_pm figure, are read by voltage injection at the input pair's gates
+alone, which overstates them (design note, First OTA's common-mode loop). The table is from the drawn core's
+first landing, with a 50 fF refresh stand-in. The reworked common-mode loop and its extracted figures are in the
+design note (First OTA's common-mode loop).
 
 Note that the p1 common-mode margin depends strongly on the loads at the leaves' boundary. With the estimated wire
 loads of the schematic deck (30 fF on gp and gn, 40 fF on outp and outn) the schematic gives 71.4 degrees in p1,
