@@ -78,8 +78,8 @@ Generated table
 
 The table below is written by ``scripts/crossings.py``. A whole ``make crossings`` of the final tree (both OTAs,
 the array and the comparators reworked) has not been run yet: the table holds the first OTA's AC bench and the
-bias start-up, whose cells did not change after commit d986f2a. Its ``pm_deg`` is the integration phase's loop
-margin read by voltage injection at the input pair's gates alone, which overstates it (design note, First OTA's
+bias start-up, whose cells did not change after commit d986f2a. The table's ``pm_deg`` is the integration phase's
+loop margin read by voltage injection at the input pair's gates alone, which overstates it (design note, First OTA's
 common-mode loop).
 
 .. crossings-table-start
