@@ -101,13 +101,13 @@ The last whole `.ci/run` on a clean clone (this machine, 8 cores, empty HOME, re
 
 | Commit | Wall time | Core-minutes | Longest run | Verdicts |
 |---|---|---|---|---|
-| 18d8308 | 740 s (12.3 minutes) | 82.3 (81.8 user, 0.5 system) | converter, 5.6 core-minutes (tt, +0.5 FS) | crossings PASS, int1 PASS, ravix OPEN |
+| cbe557f | 785 s (13.1 minutes) | 86.9 (86.4 user, 0.6 system) | converter, 5.7 core-minutes (tt, +0.5 FS) | crossings PASS, int1 PASS, ravix OPEN |
 
 212 tests passed and every planted fault was caught. ravix is OPEN because its one failing row, `int1_noise_snr`,
-is on the pending list. The nine converter runs took 3.2 to 5.6 core-minutes each (the bench's `cpu_seconds`)
+is on the pending list. The nine converter runs took 3.2 to 5.7 core-minutes each (the bench's `cpu_seconds`)
 with ten jobs on eight cores; the run at tt, 0 FS stopped at its first setting and got through at the second.
 The converter's 110-minute limit is many times the longest run here, and the whole run is inside the budget of
-210 core-minutes.
+210 core-minutes. Its values are those of the run of 18d8308, from which the results tables come.
 
 ## Commands
 
